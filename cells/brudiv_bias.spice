@@ -1,0 +1,34 @@
+.subckt brudiv_bias iref en inj_en vbn vg vbi vdd vss
+
+* enable inverters
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIP injb inj_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN injb inj_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference diode, 50 uA from iref
+XMR0 iref iref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; unit of every l = 0.5 mirror
+XMSN iref en vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; passes the gate voltage only
+XMPN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails off with en low
+
+* injector reference through a pmos mirror
+XMR1 nmir iref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMP0 nmir nmir vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMP1 nref nmir vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMR2 nref nref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=3.08 ps=3.08 ; 1/50 of the injector, same length
+XMSI1 nref en ni vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSI2 ni inj_en vbi vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPI1 vbi enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI2 vbi injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* colpitts gate bias, kept up while en is low so it needs no settling after en
+XRG1 vdd vg vss sky130_fd_pr__res_high_po W=0.69 L=29 ; about 50 uA into the replica
+XMG vg vg ng vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; colpitts device at 1/7 of its current
+XRG2 ng vss vss sky130_fd_pr__res_high_po W=0.69 L=12.5 ; stands for the tail, about 0.3 V
+XCG vg vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=96 ; 2.1 pF, 16 ohm at 4.8 GHz
+
+* wire estimates
+Cw_vbn vbn vss 20f
+Cw_vg vg vss 10f
+Cw_vbi vbi vss 5f
+.ends brudiv_bias

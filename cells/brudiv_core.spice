@@ -1,0 +1,30 @@
+.subckt brudiv_core tp tn cm vg vbn vdd vss
+
+* cross-coupled pmos pair, own wells at vdd
+XMP1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gm about 3x the tank loss at 0.35 mA
+XMP2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* common-gate colpitts pair
+XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; conducts near the tank trough only
+XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* tails, 7x the bias diode
+XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; vdsat under 0.15 V at 0.35 mA
+XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+
+* colpitts capacitors, unit mim cells
+XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 ; c1 358 fF
+XC1N tn sn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16
+XC2P sp cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 ; 2 c2 538 fF, feedback c1/(c1+2c2) = 0.4
+XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24
+
+* fixed tank capacitor
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=26 ; sets 2.40 GHz near code 13
+
+* wire estimates
+Cw_tp tp vss 5f
+Cw_tn tn vss 5f
+Cw_sp sp vss 3f
+Cw_sn sn vss 3f
+Cw_cm cm vss 5f
+.ends brudiv_core
