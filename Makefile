@@ -1,9 +1,13 @@
 IVERILOG ?= iverilog
+PYTHON ?= python3
+SIGNOFF ?= signoff
 
 CTRL_RTL := rtl/brudiv_ctrl.sv
 CTRL_COSIM_VVP := build/rtl/brudiv_ctrl_cosim.vvp
+CONFIGS := $(wildcard signoff/*.toml)
+DIVIDER_RUN := build/signoff/brudiv.sim.divider/spec/divider/tt
 
-.PHONY: all clean
+.PHONY: all clean test check divider blocks
 
 all: $(CTRL_COSIM_VVP)
 
@@ -12,5 +16,22 @@ $(CTRL_COSIM_VVP): $(CTRL_RTL) benches/brudiv_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s brudiv_ctrl_cosim -o $@ $^
 
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit $$?; \
+	done
+
+divider: all
+	$(SIGNOFF) sim signoff/brudiv.toml divider --corner tt
+	grep "GHz" $(DIVIDER_RUN)/command.log
+	cp $(DIVIDER_RUN)/lissajous.png build/divider_lissajous.png
+
+blocks: all
+	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt
+
 clean:
-	rm -rf build/rtl
+	rm -rf build

@@ -1,16 +1,16 @@
 .subckt brudiv_core tp tn cm vg vbn vdd vss
 
 * cross-coupled pmos pair, own wells at vdd
-XMP1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gm about 3x the tank loss at 0.35 mA
-XMP2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMP1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 ; wide for gm/id, start-up needs about 2x the tank loss
+XMP2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
 * common-gate colpitts pair
-XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; conducts near the tank trough only
-XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; conducts near the tank trough only
+XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* tails, 7x the bias diode
-XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; vdsat under 0.15 V at 0.35 mA
-XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+* tails
+XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 ; 0.5 mA each, 2.5x the bias diode
+XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * colpitts capacitors, unit mim cells
 XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 ; c1 358 fF
@@ -19,7 +19,7 @@ XC2P sp cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 ; 2 c2 538 fF, feedback c
 XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24
 
 * fixed tank capacitor
-XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=26 ; sets 2.40 GHz near code 13
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=22 ; c0 0.76 pF, trim ratio 0.0129 and 2.40 GHz near code 12
 
 * wire estimates
 Cw_tp tp vss 5f

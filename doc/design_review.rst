@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and
+again by a second reading of the plan and the specification. Each finding below
+names the case that fails, how severe it is, the fix taken and the test or run
+that covers it. A run that is not built yet is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With no capacitor on the Colpitts gate bias, the 4.8 GHz common mode on
+       the sources drags vg through the gate capacitance, and most of the
+       injection is lost.
+     - high
+     - vg carries 2.1 pF of MIM (16 ohm at 4.8 GHz) and is biased from its own
+       resistor branch, which stays on while en is low, so it needs no
+       settling after en.
+     - ``blocks`` bench (vg impedance at 4.8 GHz); ``startup`` row at slow
+       with 16 mismatch samples
+   * - R2
+     - A fixed-length lock run holds fewer than 200 output cycles after
+       100 ns at a low lock edge, so the edge search errors out or clamps.
+     - high
+     - Each lock run lasts 100 ns plus 210 output periods at the lower of
+       f_in/2 and the free-running frequency, less 3 %. A short record is an
+       error that stops the bench, never an unlocked reading.
+     - ``tests/test_lissajous.py`` (truncated record fails); ``lockrange``
+       bench prints both edges
+   * - R3
+     - A free-running core within 1.33 MHz of 2.400 GHz drifts less than
+       0.2 degree per cycle, so a dead injector can pass at 4.800 GHz.
+     - medium
+     - The divider bench locks at 4.788, 4.800 and 4.812 GHz and reports the
+       worst drift.
+     - ``divider`` bench; a test with a free-running pair 0.8 MHz from f/2,
+       which passes alone at 4.800 GHz and fails as the worst of three
+   * - R4
+     - The schematic is exactly symmetric and every control acts in common
+       mode, so the core starts only from round-off and benches measure a
+       growing or silent oscillation.
+     - high
+     - Every bench that runs the core adds the same seeded differential noise
+       current (trrandom) across the tank, sized by the ``tank_noise`` bench.
+       Every lock and procedure window is rejected below 90 % of the final
+       amplitude, and the trim sweep holds code 0 for 60 ns after en.
+     - every bench of the core
+   * - R5
+     - The MIM edge term moves a small unit cell more than a large plate, so
+       the trim ratio moves about 7 % over the capacitance corners.
+     - high
+     - Every tank capacitor (fixed, C1, 2·C2 and the trim units) is an array
+       of one 3.2 µm unit cell, and the ratio is set with the switch node's
+       own capacitance counted.
+     - ``trim`` rows at tt, slow and fast on the schematic
+   * - R6
+     - With 1 mA a side the core would swing 0.8 V, and at slow the Colpitts
+       sources would conduct backwards.
+     - medium
+     - The swing is set by the tail current and the class-C conduction, and
+       the divider bench prints the tank and source voltages of its run.
+     - ``divider`` bench log at slow (tank_dc, tank_min, source_dc,
+       source_max); ``window`` bench at both supplies
+   * - R7
+     - The lock-range budget used the lossless injection ceiling.
+     - high
+     - The budget is written in the 2.4 GHz differential current that the
+       injection produces (I_eff), measured in a block run.
+     - ``blocks`` bench (I_eff); ``lockrange`` rows at every corner
+   * - R8
+     - Adler's simple form differs from its full form by 20 % at the
+       planned injection ratio.
+     - medium
+     - The model uses the full form.
+     - model bench, not built yet
+   * - R9
+     - The sign-off run did not fit CI.
+     - high
+     - Lock edges are predicted from the lock phase slope at the centre and
+       bracketed by at most five runs each. Runs at fixed inputs share one
+       ngspice process with alterparam and reset.
+     - CPU time of the whole sign-off run, recorded in the README
+   * - R10
+     - The injector fault was aimed at a long bench that would fail on a clean
+       copy while the lock range was short.
+     - medium
+     - The injector fault is caught by the model's own check at tt.
+     - model bench and its fault, not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The drift figure is a peak-to-peak wander over 200 cycles, so an
+       output with a second tone 120 MHz away at 0.26 of its amplitude swings
+       ±15 degrees every 20 cycles and still reads 0.15 degree per cycle.
+     - high
+     - Each cycle must repeat the one before within 2 degrees of phase and
+       2 % of amplitude. Where it does not, the drift is raised to the worst
+       step, which is always above the bar.
+     - ``tests/test_lissajous.py`` (the 120 MHz case reads as not locked)
+   * - S2
+     - The window and lock-range rows bind the extracted divider, but the
+       benches simulate the hand-written core and trim.
+     - high
+     - Once drawn, the window and lockrange benches must simulate the
+       extracted brudiv_core and brudiv_trim and fail when either netlist is
+       missing. Until then both rows stay in ``signoff/pending``.
+     - not built yet (no layout)
+   * - S3
+     - Lock range is never searched at slow process and 125 C, where the
+       injector's transconductance is lowest.
+     - medium
+     - At the slow process corner the lockrange bench also searches at 125 C
+       and 1.62 V with the same 27 C code, and reports the smaller range.
+     - ``lockrange`` bench at slow
