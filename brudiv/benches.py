@@ -199,9 +199,13 @@ def procedure(point, temp=None, vdd=None):
     return Trim(choice.code, choice.frequency, choice.within_range, *frequencies)
 
 
-def _settled_or_fail(time, signal, start, stop, what):
+def _settled(time, signal, start, stop):
     mids, swings = lissajous.amplitudes(time, signal, start - 10e-9, stop)
-    if min(swings[mids >= start]) < 0.9 * swings[-1]:
+    return bool(min(swings[mids >= start]) >= 0.9 * swings[-1])
+
+
+def _settled_or_fail(time, signal, start, stop, what):
+    if not _settled(time, signal, start, stop):
         raise BenchError(f"{what}: the tank had not reached 90 % of its amplitude by {start * 1e9:.1f} ns")
 
 
@@ -215,10 +219,18 @@ class Run:
     swing: float = math.nan
     supply: float = math.nan
     headroom: dict = dataclasses.field(default_factory=dict)
+    settled: bool = False
 
     @property
     def locked(self):
-        return self.lock is not None and self.lock.locked
+        return self.lock is not None and self.lock.locked and self.settled
+
+    def verdict(self):
+        if self.lock is None:
+            return f"no reading: {self.fault}"
+        if self.lock.locked and not self.settled:
+            return "not locked: the swing was still below 90 % of its final value when the window opened"
+        return self.lock.verdict()
 
     @property
     def drift(self):
@@ -264,8 +276,9 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None, logi
         try:
             time, inject, output = lissajous.read_record(record, "inj", "out")
             _, _, tank = lissajous.read_record(record, "inj", "tank")
-            _settled_or_fail(time, tank, start + SETTLE, stop, f"lock run at {f_in / 1e9:.4f} GHz")
             run.lock = lissajous.measure(time, inject, output, f_in, settle=SETTLE, cycles=CYCLES, start=start)
+            # near a lock edge the swing can still be growing after 100 ns, and such a trace has not closed
+            run.settled = _settled(time, tank, start + SETTLE, stop)
             inside = time >= start + SETTLE
             run.swing = float(output[inside].max() - output[inside].min())
             if plot == f_in:
@@ -276,8 +289,8 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None, logi
         run.headroom = {key: measured(text, key, index) for key in ("tank_dc", "tank_min", "source_dc", "source_max")}
         results.append(run)
         record.unlink()
-        print(f"{name} {f_in / 1e9:.4f} GHz: " + (run.lock.verdict() + f", drift {run.drift:.4f} deg/cycle, phase {run.lock.phase_deg:.2f} deg"
-                                                   if run.lock else f"no reading: {run.fault}"))
+        print(f"{name} {f_in / 1e9:.4f} GHz: {run.verdict()}" + (f", drift {run.lock.drift_deg_per_cycle:.4f} deg/cycle, "
+                                                                   f"phase {run.lock.phase_deg:.2f} deg" if run.lock else ""))
     return results
 
 
@@ -322,8 +335,8 @@ def print_headroom(run):
 
 
 def worst_drift(runs):
-    """The worst lock of the runs; a run with no reading is worse than any drift."""
-    broken = [run for run in runs if run.lock is None]
+    """The worst lock of the runs; a run with no settled reading is worse than any drift."""
+    broken = [run for run in runs if run.lock is None or not run.settled]
     if broken:
         return broken[0]
     return lissajous.worst(runs, "max", key="drift")
@@ -331,11 +344,10 @@ def worst_drift(runs):
 
 def print_drift(runs):
     chosen = worst_drift(runs)
-    if chosen.lock is None:
-        print(f"no lock reading at {chosen.f_in / 1e9:.4f} GHz, so no drift figure")
+    print(f"worst lock at {chosen.f_in / 1e9:.4f} GHz: {chosen.verdict()}")
+    if chosen.lock is None or not chosen.settled:
         print("drift_deg_per_cycle = nan")
     else:
-        print(f"worst lock at {chosen.f_in / 1e9:.4f} GHz: {chosen.lock.verdict()}")
         print(f"drift_deg_per_cycle = {chosen.drift:.5f}")
 
 
@@ -386,15 +398,19 @@ class Range:
 class Edge:
     direction: int
     inner: float
+    phase: float
     outer: float = None
     probes: int = 0
 
-    def next_probe(self, predicted, centre):
+    def next_probe(self, centre, centre_phase, predicted):
         if self.outer is not None:
             return (self.inner + self.outer) / 2
         if self.probes == 0:
-            return predicted
-        return self.inner + self.direction * EDGE_STRIDE * centre
+            return centre + self.direction * predicted
+        # Adler again from the last locked probe; the lock phase nears 45 degrees at the edge
+        half = _adler_half_range(abs(self.inner - centre), self.phase - centre_phase)
+        step = min(max(half * 1.05 - abs(self.inner - centre), EDGE_STRIDE / 2 * centre), EDGE_STRIDE * centre)
+        return self.inner + self.direction * step
 
     def settled(self, centre):
         return self.outer is not None and abs(self.outer - self.inner) <= EDGE_RESOLUTION * centre or self.probes >= EDGE_RUNS
@@ -408,41 +424,42 @@ def lock_range(point, setting, name, temp=None, vdd=None):
     if not first[0].locked:
         print(f"{name}: not locked at the centre, {centre / 1e9:.4f} GHz")
         return Range(centre, centre)
-    half = _predicted_half_range(first, centre)
+    centre_phase = first[0].lock.phase_deg
+    half = SLOPE_STEP * centre
+    if first[1].locked:
+        half = _adler_half_range(SLOPE_STEP * centre, first[1].lock.phase_deg - centre_phase)
     print(f"{name}: centre {centre / 1e9:.4f} GHz, predicted half range {100 * half / centre:.2f} %")
 
-    edges = [Edge(-1, centre), Edge(+1, centre)]
+    edges = [Edge(-1, centre, centre_phase), Edge(+1, centre, centre_phase)]
     if first[1].locked:
-        edges[1].inner = inputs[1]
+        edges[1].inner, edges[1].phase = inputs[1], first[1].lock.phase_deg
     for step in range(EDGE_RUNS):
         active = [edge for edge in edges if not edge.settled(centre)]
         if not active:
             break
-        probes = [edge.next_probe(centre + edge.direction * half, centre) for edge in active]
+        probes = [edge.next_probe(centre, centre_phase, half) for edge in active]
         runs = lock_runs(point, f"{name}_edge{step}", setting.code, probes, setting.frequency, temp, vdd)
         for edge, run in zip(active, runs):
             edge.probes += 1
             if run.lock is None:
                 raise BenchError(f"{name}: no lock reading at {run.f_in / 1e9:.4f} GHz: {run.fault}")
             if run.locked:
-                edge.inner = run.f_in
+                edge.inner, edge.phase = run.f_in, run.lock.phase_deg
             else:
                 edge.outer = run.f_in
     for edge in edges:
+        side = "high" if edge.direction > 0 else "low"
         if edge.outer is None:
-            print(f"{name}: the {'high' if edge.direction > 0 else 'low'} edge lies beyond {edge.inner / 1e9:.4f} GHz, "
-                  f"which is taken as the edge")
+            print(f"{name}: the {side} edge lies beyond {edge.inner / 1e9:.4f} GHz, which is taken as the edge")
+        else:
+            print(f"{name}: {side} edge between {edge.inner / 1e9:.4f} and {edge.outer / 1e9:.4f} GHz")
     return Range(edges[0].inner, edges[1].inner)
 
 
-def _predicted_half_range(runs, centre):
-    """Adler: sin(2 dphase) = df / half range, with the lock phase measured against half the input."""
-    if not runs[1].locked:
-        return SLOPE_STEP * centre
-    turn = math.radians(2 * abs(runs[1].lock.phase_deg - runs[0].lock.phase_deg))
-    if turn <= 0 or turn >= math.pi / 2:
-        return SLOPE_STEP * centre
-    return min(SLOPE_STEP * centre / math.sin(turn), 0.06 * centre)
+def _adler_half_range(offset, phase_turn):
+    """Adler: sin(2 dphase) = offset / half range, the lock phase taken against half the input."""
+    turn = min(math.radians(2 * abs(phase_turn)), math.radians(85))
+    return offset / math.sin(turn) if turn > 0 else 6 * offset
 
 
 BENCHES = {"divider": divider, "window": window, "lockrange": lockrange}

@@ -5,8 +5,8 @@ XMP1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 p
 XMP2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
 * common-gate colpitts pair
-XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; conducts near the tank trough only
-XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; low vov for a short conduction angle, i_eff 1.4x that of 20 um
+XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * tails
 XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 ; 0.5 mA each, 2.5x the bias diode
@@ -19,7 +19,7 @@ XC2P sp cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 ; 2 c2 538 fF, feedback c
 XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24
 
 * fixed tank capacitor
-XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=22 ; c0 0.76 pF, trim ratio 0.0129 and 2.40 GHz near code 12
+XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=21 ; 2.40 GHz near code 12
 
 * wire estimates
 Cw_tp tp vss 5f
