@@ -14,6 +14,7 @@ VVP = ROOT / "build" / "rtl" / "brudiv_ctrl_cosim.vvp"
 INPUT_AMPLITUDE = 0.2
 STEP = 2e-12
 EDGE = 100e-12
+OFF_GRID = 50e-12
 SETTLE = 100e-9
 CYCLES = 200
 RECORD_CYCLES = CYCLES + 10
@@ -67,7 +68,8 @@ def pwl(changes, initial=0.0):
     points, level = [(0.0, initial)], initial
     for time, new in sorted(changes):
         if new != level:
-            points += [(time, level), (time + EDGE, new)]
+            # edges sit half a noise step off the trrandom grid, because coincident breakpoints stop ngspice
+            points += [(time + OFF_GRID, level), (time + OFF_GRID + EDGE, new)]
             level = new
     return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
 
@@ -100,7 +102,7 @@ def circuit(injection, pins, fin_param="fin"):
              "rsrc src inj 100",
              "xdut inj outp outn iref en inj_en d0 d1 d2 d3 d4 vdd 0 brudiv",
              "xload outp outn vddb 0 next_divider",
-             "inoise xdut.tp xdut.tn dc 0 trrandom(2 {noise_step} {noise_step / 2} {noise_sigma} 0)"]
+             "inoise xdut.tp xdut.tn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)"]
     # a kit buffer costs as much simulation time as the core, so pins held at one level share one
     levels = {}
     for name, source in pins.items():

@@ -31,6 +31,17 @@ from 0.35 mA to 0.5 mA each, which gives an e-fold in about 3 ns. The core now
 draws 1.0 mA instead of the 0.7 mA of the budget, and the tank swings about
 0.4 V single-ended at typical instead of 0.3 V.
 
+Late start at slow
+------------------
+
+At the slow corner the oscillation did not begin to grow until about 60 ns
+after en. The tail gates (about 2 pF with the buffer tail) were charged through
+an NMOS pass switch from the 50 µA reference, and at -40 C and 1.62 V that
+switch had barely 0.1 V of overdrive. The tails now take their own 200 µA
+diode, fed from the PMOS mirror through a PMOS switch, which settles vbn within
+about 10 ns. The start-up at slow then measured 27 to 30 ns over four mismatch
+samples.
+
 Buffer load too large
 ---------------------
 
@@ -67,10 +78,43 @@ the source falls with the square root of the longer step.
 Short lock range
 ----------------
 
-The block run of the injection path gave an injected differential current
-(I_eff) of 0.19 mA against a tank swing of 0.8 V differential peak, which by
-Adler's bound is a full lock range near 1.8 %. The plan expected 0.5 to
-0.75 mA. Doubling C2, raising C1 to 2·C2 or doubling the injector did not move
-I_eff, because the injector's poly load leaves its drain near 0.85 V at typical
-and the injector works in triode. The lock-range rows stay open with their
-measured figures.
+The lock-range rows are missed in every attempt so far. Each attempt below is
+a schematic run of the lockrange bench at the typical corner (edges found with
+the bench's bounded search, so an edge that was not bracketed is a lower
+bound), with I_eff from the blocks bench at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - I_eff
+     - Lock range at typical
+   * - 1
+     - first cut: 20 µm Colpitts pair, 2.5 mA injector whose poly load left
+       its drain near 0.85 V
+     - 0.195 mA at 0.8 V
+     - locked from 4.692 to at least 4.875 GHz, at least 3.8 %
+   * - 2
+     - 80 µm Colpitts pair, injector load halved
+     - 0.268 mA at 0.8 V
+     - locked from 4.691 to 4.883 GHz, unlocked at 4.921 GHz, at least 4.0 %
+   * - 3
+     - as 2, with the injector doubled to 5 mA and its load halved again
+     - 0.31 mA at 0.6 V
+     - locked from 4.625 to 4.916 GHz, unlocked at 4.606 GHz, about 6.1 %
+       with the code of that run
+
+Attempt 3 is the design. Its power at typical is 15.1 mW, so the buffer
+tail was lowered from 1.5 mA to 1.0 mA to keep it under the 16 mW limit.
+Lowering the tails to 0.35 mA, which lowers the swing, gave the same I_eff per
+volt but took the start-up at slow to 52 to 58 ns, over its 50 ns limit.
+
+At the slow corner (ss, -40 C, 1.62 V) the range is far smaller than I_eff
+predicts. The block run gives 0.226 mA against 0.45 V there, more per volt
+than at typical, yet the divider locks only from 4.785 to 4.833 GHz. The
+divider bench log shows why the class-C operation suffers there: the tank sits
+at 0.82 V and reaches 0.40 V at its trough while the Colpitts sources sit at
+0.37 V, so the Colpitts devices leave saturation at the very moment they
+conduct. The fix is to move the tank up (a lower-threshold or wider PMOS pair)
+or the sources down, and it needs its own run of the lockrange bench at slow.

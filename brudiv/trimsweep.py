@@ -1,0 +1,190 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from brudiv.lissajous import FINAL_CYCLES, RecordError, amplitudes, frequency, read_record
+from brudiv.trim import HIGHEST_CODE, LOWEST_CODE, PLAUSIBLE
+
+RECORD = "trim_tank.txt"
+TANK = "tank"
+CODE = "code"
+WINDOW = 5e-9
+SETTLED = 0.9
+DRIFT_PCT = 0.02  # about a thirtieth of a trim step
+MIN_SWING = 0.05
+CODE_TOLERANCE = 0.1
+MIN_HOLD = 1e-9
+
+
+@dataclass(frozen=True)
+class Slot:
+    code: int
+    start: float
+    stop: float
+    frequency: float
+    swing: float
+
+
+@dataclass(frozen=True)
+class Sweep:
+    slots: list
+
+    @property
+    def frequencies(self):
+        return np.array([slot.frequency for slot in self.slots])
+
+    @property
+    def monotonic(self):
+        return bool(np.all(np.diff(self.frequencies) < 0))
+
+    @property
+    def steps_pct(self):
+        frequencies = self.frequencies
+        return 100 * (frequencies[:-1] - frequencies[1:]) / frequencies[:-1]
+
+    @property
+    def step_max_pct(self):
+        return float(np.abs(self.steps_pct).max())
+
+    @property
+    def range_each_way_pct(self):
+        first, last = self.frequencies[0], self.frequencies[-1]
+        return float(100 * (first - last) / (first + last))
+
+
+# code schedule
+
+def holds(time, code):
+    """(code, start, stop) of every steady code, with the short glitches of skewed pin edges left out."""
+    nearest = np.rint(code)
+    steady = np.abs(code - nearest) <= CODE_TOLERANCE
+    label = np.where(steady, nearest, np.nan)
+
+    # runs of one steady code
+    change = np.flatnonzero(~((label[1:] == label[:-1]) | (np.isnan(label[1:]) & np.isnan(label[:-1])))) + 1
+    starts = np.concatenate(([0], change))
+    stops = np.concatenate((change, [len(time)])) - 1
+
+    found = []
+    for first, last in zip(starts, stops):
+        if np.isnan(label[first]) or time[last] - time[first] < MIN_HOLD:
+            continue
+        value = int(label[first])
+        if found and found[-1][0] == value:
+            found[-1] = (value, found[-1][1], float(time[last]))
+        else:
+            found.append((value, float(time[first]), float(time[last])))
+    return found
+
+
+def _schedule(time, code):
+    found = holds(time, code)
+    expected = list(range(LOWEST_CODE, HIGHEST_CODE + 1))
+    seen = [value for value, _, _ in found]
+    if seen != expected:
+        shown = " ".join(str(value) for value in seen) or "none"
+        raise RecordError(
+            f"the record holds the codes {shown}, not {LOWEST_CODE} to {HIGHEST_CODE} in turn"
+        )
+    return found
+
+
+# measurement
+
+def measure(time, tank, code):
+    """Free-running frequency and swing of every code over the last WINDOW of its slot."""
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    code = np.asarray(code, dtype=float)
+
+    slots = []
+    for value, start, stop in _schedule(time, code):
+        if stop - start < WINDOW:
+            raise RecordError(
+                f"code {value} is held for {1e9 * (stop - start):.3g} ns, "
+                f"under the {1e9 * WINDOW:g} ns window"
+            )
+        _, swing = amplitudes(time, tank, stop - WINDOW, stop)
+        final = swing[-FINAL_CYCLES:].mean()
+        if final < MIN_SWING:
+            raise RecordError(
+                f"code {value} ends its slot with a tank swing of {1e3 * final:.3g} mVpp, under "
+                f"{1e3 * MIN_SWING:g} mVpp, so the oscillator is not running"
+            )
+        if swing.min() < SETTLED * final or swing.max() > final / SETTLED:
+            raise RecordError(
+                f"code {value} never settled: its tank swing spans {1e3 * swing.min():.4g} to "
+                f"{1e3 * swing.max():.4g} mVpp in the last {1e9 * WINDOW:g} ns of its slot, "
+                f"outside {100 * SETTLED:g} to {100 / SETTLED:.0f} % of the {1e3 * final:.4g} mVpp it ends with"
+            )
+        measured = frequency(time, tank, stop - WINDOW, stop)
+        low, high = PLAUSIBLE
+        if not low <= measured <= high:
+            raise RecordError(
+                f"code {value} runs at {measured / 1e9:.4g} GHz, outside {low / 1e9:g} to "
+                f"{high / 1e9:g} GHz (check the tank column and the time unit)"
+            )
+
+        # frequency drift across the window
+        halves = [frequency(time, tank, stop - WINDOW, stop - WINDOW / 2),
+                  frequency(time, tank, stop - WINDOW / 2, stop)]
+        drift = 100 * abs(halves[1] - halves[0]) / measured
+        if drift > DRIFT_PCT:
+            raise RecordError(
+                f"code {value} never settled: its frequency moves by {drift:.3g} % between the "
+                f"halves of the last {1e9 * WINDOW:g} ns of its slot, more than {DRIFT_PCT:g} %"
+            )
+        slots.append(Slot(value, start, stop, measured, float(final)))
+    return Sweep(slots)
+
+
+# report
+
+def report(sweep):
+    lines = ["code  frequency (GHz)  step (%)  swing (mVpp)"]
+    steps = [None, *sweep.steps_pct]
+    for slot, step in zip(sweep.slots, steps):
+        shown = "" if step is None else f"{step:.3f}"
+        lines.append(f"{slot.code:>4}  {slot.frequency / 1e9:>15.6f}  {shown:>8}  {1e3 * slot.swing:>12.1f}")
+    lines += [
+        f"monotonic = {int(sweep.monotonic)}",
+        f"step_max_pct = {sweep.step_max_pct:.6g}",
+        f"range_each_way_pct = {sweep.range_each_way_pct:.6g}",
+        f"f_code0_ghz = {sweep.frequencies[0] / 1e9:.6g}",
+        f"f_code31_ghz = {sweep.frequencies[-1] / 1e9:.6g}",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m brudiv.trimsweep",
+        description="Free-running frequency of every trim code from the trim bench's wrdata record.",
+    )
+    parser.add_argument("record", nargs="?", help=f"record (default: $SIGNOFF_DIR/{RECORD})")
+    args = parser.parse_args(argv)
+
+    if args.record:
+        path = Path(args.record)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
+    else:
+        print("error: give the record, or set SIGNOFF_DIR to the run folder", file=sys.stderr)
+        return 2
+
+    try:
+        time, tank, code = read_record(path, TANK, CODE)
+        sweep = measure(time, tank, code)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(report(sweep))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
