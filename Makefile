@@ -7,7 +7,7 @@ CTRL_COSIM_VVP := build/rtl/brudiv_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 DIVIDER_RUN := build/signoff/brudiv.sim.divider/spec/divider/tt
 
-.PHONY: all clean test check divider blocks
+.PHONY: all clean test check divider blocks plots
 
 all: $(CTRL_COSIM_VVP)
 
@@ -32,6 +32,13 @@ divider: all
 
 blocks: all
 	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt
+
+# datasheet curves, drawn from the records of the last signoff run
+SPEC_RUN := build/signoff/brudiv/spec
+plots:
+	$(PYTHON) -m brudiv.trimsweep $(SPEC_RUN)/trim/tt/trim_tank.txt $(SPEC_RUN)/trim/slow/trim_tank.txt \
+		$(SPEC_RUN)/trim/fast/trim_tank.txt --labels tt,slow,fast --plot doc/trim_curve.png
+	cp $(SPEC_RUN)/divider/tt/lissajous.png doc/divider_lissajous.png
 
 clean:
 	rm -rf build

@@ -160,29 +160,58 @@ def report(sweep):
     return "\n".join(lines)
 
 
+def plot(sweeps, labels, path):
+    """Free-running frequency against code, one curve a record, into a PNG file."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for sweep, label in zip(sweeps, labels):
+        axes.plot([slot.code for slot in sweep.slots], sweep.frequencies / 1e9, marker=".", label=label)
+    axes.axhline(2.4, color="grey", linewidth=0.5)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("free-running frequency (GHz)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m brudiv.trimsweep",
         description="Free-running frequency of every trim code from the trim bench's wrdata record.",
     )
-    parser.add_argument("record", nargs="?", help=f"record (default: $SIGNOFF_DIR/{RECORD})")
+    parser.add_argument("records", nargs="*", help=f"records (default: $SIGNOFF_DIR/{RECORD})")
+    parser.add_argument("--plot", help="draw frequency against code for every record into this PNG")
+    parser.add_argument("--labels", help="comma-separated curve labels for --plot (default: the record names)")
     args = parser.parse_args(argv)
 
-    if args.record:
-        path = Path(args.record)
+    if args.records:
+        paths = [Path(record) for record in args.records]
     elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
+        paths = [Path(os.environ["SIGNOFF_DIR"]) / RECORD]
     else:
         print("error: give the record, or set SIGNOFF_DIR to the run folder", file=sys.stderr)
         return 2
-
-    try:
-        time, tank, code = read_record(path, TANK, CODE)
-        sweep = measure(time, tank, code)
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
+    labels = args.labels.split(",") if args.labels else [path.parent.name for path in paths]
+    if len(labels) != len(paths):
+        print(f"error: {len(labels)} labels for {len(paths)} records", file=sys.stderr)
         return 2
-    print(report(sweep))
+
+    sweeps = []
+    for path in paths:
+        try:
+            time, tank, code = read_record(path, TANK, CODE)
+            sweeps.append(measure(time, tank, code))
+        except ValueError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        print(report(sweeps[-1]))
+    if args.plot:
+        plot(sweeps, labels, args.plot)
     return 0
 
 
