@@ -99,4 +99,74 @@ ratio is 2, every cycle repeats the one before within 2 degrees of phase and
 Figures
 -------
 
-DATASHEET_FIGURES
+Every figure below is from the schematic (no block is drawn yet), taken from
+the ``signoff run`` of commit 9d40378 inside ``.ci/run`` unless stated
+otherwise. The README holds the full table of rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trim code chosen by the procedure
+     - 13
+     - 1
+     - 27
+   * - worst lock drift at 4.788, 4.800 and 4.812 GHz (deg/cycle)
+     - 0.0030
+     - 0.027
+     - 0.0011
+   * - buffer output (mVpp differential)
+     - 866
+     - 896
+     - 828
+   * - supply power locked at 4.800 GHz (mW)
+     - 15.06
+     - 4.61
+     - 20.18
+   * - tank DC and trough (V)
+     - 1.21 and 0.67
+     - 0.82 and 0.40
+     - 1.51 and 1.00
+   * - Colpitts source DC and peak (V)
+     - 0.56 and 0.77
+     - 0.37 and 0.51
+     - 0.63 and 0.84
+   * - free-running frequency at codes 0 and 31 (GHz)
+     - 2.588 and 2.183
+     - 2.418 and 2.024
+     - 2.737 and 2.351
+   * - trim ratio from codes 0 and 31
+     - 0.0131
+     - 0.0138
+     - 0.0115
+   * - largest trim step (%)
+     - 0.680
+     - 0.718
+     - 0.559
+   * - trim range each way (%)
+     - 8.49
+     - 8.86
+     - 7.59
+   * - lock range (%)
+     - 5.82
+     - 1.25 at -40 C, 3.03 at 125 C
+     - 4.44
+
+The slow and fast corners of the power row are shown for reference only. The
+power limit applies at typical. The trim ratio is ((f0/f31)^2 - 1)/31 with f0
+and f31 the free-running frequencies at codes 0 and 31.
+
+.. figure:: divider_lissajous.png
+
+   Output against input at 4.800 GHz, typical corner, over the 200 output
+   cycles after 100 ns of settling (divider bench).
+
+.. figure:: trim_curve.png
+
+   Free-running frequency against trim code at the three corners (trim bench).
+
+Both plots are drawn by ``make plots`` from the records of the last signoff run.
+

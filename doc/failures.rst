@@ -105,16 +105,31 @@ bound), with I_eff from the blocks bench at the same corner.
      - locked from 4.625 to 4.916 GHz, unlocked at 4.606 GHz, about 6.1 %
        with the code of that run
 
-Attempt 3 is the design. Its power at typical is 15.1 mW, so the buffer
+Attempt 3 is the design, and the sign-off run of its final form measured
+5.82 % at typical (4.626 to 4.903 GHz, the low edge not bracketed within five
+runs, so a lower bound) and 4.44 % at fast. Its power at typical is 15.1 mW, so the buffer
 tail was lowered from 1.5 mA to 1.0 mA to keep it under the 16 mW limit.
 Lowering the tails to 0.35 mA, which lowers the swing, gave the same I_eff per
 volt but took the start-up at slow to 52 to 58 ns, over its 50 ns limit.
 
 At the slow corner (ss, -40 C, 1.62 V) the range is far smaller than I_eff
-predicts. The block run gives 0.226 mA against 0.45 V there, more per volt
-than at typical, yet the divider locks only from 4.785 to 4.833 GHz. The
-divider bench log shows why the class-C operation suffers there: the tank sits
-at 0.82 V and reaches 0.40 V at its trough while the Colpitts sources sit at
-0.37 V, so the Colpitts devices leave saturation at the very moment they
-conduct. The fix is to move the tank up (a lower-threshold or wider PMOS pair)
-or the sources down, and it needs its own run of the lockrange bench at slow.
+predicts. The block run gives 0.180 mA there against a tank held at 0.8 V,
+three quarters of the typical figure, yet the lockrange bench finds lock only
+from 4.770 to 4.830 GHz (1.25 %), and 3.03 % at the same process and supply
+at 125 C. The divider bench log shows why the class-C operation suffers there:
+the tank sits at 0.82 V and reaches 0.40 V at its trough while the Colpitts
+sources sit at 0.37 V, so the Colpitts devices leave saturation at the moment
+they conduct. Lock at slow is also marginal in the Lissajous sense. Its drift is
+0.05 to 0.08 degree per cycle against 0.003 at typical, and its cycle-to-cycle
+phase steps lie near the 2 degree closure tolerance, so the window bench read
+4.76 GHz as locked at slow, -40 C and 1.62 V while the lockrange bench read
+4.767 GHz as unlocked at the same point. The fix is to move the tank up (a
+wider PMOS pair, so its gate-source voltage falls) or the sources down, and it
+needs its own lockrange run at slow.
+
+An earlier set of runs had no tank noise at all, because a trrandom source
+with a delay gives no output in ngspice 45 when the transient has a maximum
+step. Those runs read a lock range of about 1 % at slow from start-up that had
+not finished. The noise source now has no delay, and every pin edge of the
+command benches sits half a noise step off the trrandom grid, because an edge
+on a noise breakpoint stops ngspice with a time step too small.

@@ -24,7 +24,48 @@ needs no device in the tank.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run` inside `.ci/run` on a fresh clone of
+commit 9d40378 (2026-12-20). Every figure is from the schematic: hand-written
+subcircuits with junction areas and estimated wire loads, simulated in ngspice 45
+at the corners tt (27 C, 1.8 V), slow (ss, high R and C, -40 C, 1.62 V) and fast
+(ff, low R and C, 125 C, 1.98 V). No block is drawn yet, so no figure is from an
+extracted layout, and no figure is from the model, which is not built yet.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| whole divider with its logic, worst drift at 4.788, 4.800 and 4.812 GHz, typical | at most 0.2 deg/cycle | 0.0030 | tt | met |
+| the same at every corner | at most 0.2 deg/cycle | 0.027 | slow | met |
+| window 4.76 and 4.84 GHz with the 27 C code, -40 and 125 C, 1.62 and 1.98 V | at most 0.2 deg/cycle | 0.080 | slow, -40 C, 1.62 V | met |
+| lock range at typical | at least 5 % | 5.82 (4.626 to 4.903 GHz) | tt | met |
+| lock range at the worst corner | at least 3.8 % | 1.25 (4.770 to 4.830 GHz) | slow, -40 C | open |
+| lock range at typical, stretch | at least 7 % | 5.82 | tt | not met (stretch) |
+| trim monotonic | 1 | 1 | every corner | met |
+| largest trim step | at most 0.7 % | 0.718 | slow | open |
+| trim range each way | at least 8 % | 7.59 | fast | open |
+| buffer output | at least 400 mVpp | 828 | fast | met |
+| start-up to 90 % at slow, 16 mismatch samples | at most 50 ns | 22.8 | slow | met |
+| power at typical, reference included | at most 16 mW | 15.06 | tt | met |
+| model against transistors | 15 %, one step | none | | open, model not built |
+| logic bench, reset, route and slack | | none | | open, not built |
+
+The open rows and the parts not built yet are listed, with their reasons, in
+`signoff/pending`. The design failures met on the way, and the three recorded
+attempts at the lock range, are in `doc/failures.rst`.
+
+Block runs (`make blocks`, schematic, on the cells of commit 9d40378): vg stays within
+14.2 ohm of AC ground at 4.8 GHz at tt (12.2 ohm at slow), and the injection
+produces an I_eff of 0.233 mA at tt and 0.180 mA at slow against a tank held at
+0.8 V differential peak.
+
+Run time, measured on this 8-core machine with every core busy: one lock run of
+the divider bench (about 275 ns of transient, with the logic in co-simulation)
+took about 4.2 minutes on one core, a window lock run (about 190 ns) about
+2.1 minutes, and the whole `.ci/run` took 69 minutes of wall time and 261 minutes of CPU time
+(the spec check alone 63 minutes, the planted trim fault 6 minutes). That is
+far above the 60 CPU-minute target of the plan, mostly because every kit
+buffer on a digital pin costs about as much simulation time as the core, and
+the slow corner searches its lock range twice. On a 2-core machine the same run
+would need more than two hours.
 
 ## Use
 
