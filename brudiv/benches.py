@@ -245,7 +245,7 @@ def lock_stop(start, inputs, free_running):
 
 
 def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None, logic=False, plot=None):
-    """One ngspice process, one transient for each input frequency."""
+    """One transient for each input frequency, all in one ngspice process unless the logic is co-simulated."""
     supply = point.vdd if vdd is None else vdd
     if logic:
         _link_logic(point)
