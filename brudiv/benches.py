@@ -94,11 +94,11 @@ def preamble(point, title, temp=None, vdd=None):
     return lines
 
 
-def circuit(injection, pins, fin_param="fin"):
+def circuit(injection, pins):
     lines = ["vdd vdd 0 {vdd}",
              "vbench vddb 0 {vdd}",
              "iref vdd iref 50u",
-             f"vsrc src 0 sin(0 {injection:g} {{{fin_param}}})",
+             f"vsrc src 0 sin(0 {injection:g} {{fin}})",
              "rsrc src inj 100",
              "xdut inj outp outn iref en inj_en d0 d1 d2 d3 d4 vdd 0 brudiv",
              "xload outp outn vddb 0 next_divider",
@@ -163,15 +163,6 @@ def analysis_temperatures(text):
 
 # production trim
 
-@dataclasses.dataclass
-class Trim:
-    code: int
-    frequency: float
-    within: bool
-    f_low_code: float
-    f_high_code: float
-
-
 def procedure(point, temp=None, vdd=None):
     """The production procedure: free-running frequency at codes 8 and 24, injection off, one transient."""
     supply = point.vdd if vdd is None else vdd
@@ -198,7 +189,7 @@ def procedure(point, temp=None, vdd=None):
     print(f"procedure_f{second}_ghz = {frequencies[1] / 1e9:.6f}")
     if not choice.within_range:
         print(f"procedure: 2.40 GHz lies outside the trim range, code clamped to {choice.code}")
-    return Trim(choice.code, choice.frequency, choice.within_range, *frequencies)
+    return choice
 
 
 def _settled(time, signal, start, stop):
@@ -224,8 +215,12 @@ class Run:
     settled: bool = False
 
     @property
+    def readable(self):
+        return self.lock is not None and self.settled
+
+    @property
     def locked(self):
-        return self.lock is not None and self.lock.locked and self.settled
+        return self.readable and self.lock.locked
 
     def verdict(self):
         if self.lock is None:
@@ -300,7 +295,6 @@ def _frame_pins(code, vdd):
     """brudiv_ctrl in d_cosim loads the code and both enables from one serial frame."""
     if not VVP.is_file():
         raise BenchError(f"{VVP} is missing: run 'make' first")
-    link = Path("brudiv_ctrl_cosim.vvp")
     bits = [1, 1] + [code >> bit & 1 for bit in range(4, -1, -1)]
     first_edge = 15e-9
     select_high = first_edge + len(bits) * CLOCK_PERIOD - CLOCK_PERIOD / 2
@@ -318,7 +312,7 @@ def _frame_pins(code, vdd):
               # equal thresholds keep clk out of x, which the logic would take as a second edge
               ".model stimulus_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p",
               "actrl [clk_d rst_n_d csb_d sdi_d] [" + " ".join(f"{name}_d" for name in outputs) + "] ctrl_cosim",
-              f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["{link.name}"] delay=10p',
+              f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=10p',
               "aoutputs [" + " ".join(f"{name}_d" for name in outputs) + "] [" + " ".join(f"{name}_drive" for name in outputs) + "] output_bridge",
               ".model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p"]
     pins = {name: None for name in PIN_NAMES}
@@ -326,7 +320,7 @@ def _frame_pins(code, vdd):
 
 
 def _link_logic(point):
-    target = point.folder / "brudiv_ctrl_cosim.vvp"
+    target = point.folder / VVP.name
     target.unlink(missing_ok=True)
     target.symlink_to(VVP)
 
@@ -338,7 +332,7 @@ def print_headroom(run):
 
 def worst_drift(runs):
     """The worst lock of the runs; a run with no settled reading is worse than any drift."""
-    broken = [run for run in runs if run.lock is None or not run.settled]
+    broken = [run for run in runs if not run.readable]
     if broken:
         return broken[0]
     return lissajous.worst(runs, "max", key="drift")
@@ -347,7 +341,7 @@ def worst_drift(runs):
 def print_drift(runs):
     chosen = worst_drift(runs)
     print(f"worst lock at {chosen.f_in / 1e9:.4f} GHz: {chosen.verdict()}")
-    if chosen.lock is None or not chosen.settled:
+    if not chosen.readable:
         print("drift_deg_per_cycle = nan")
     else:
         print(f"drift_deg_per_cycle = {chosen.drift:.5f}")
