@@ -12,6 +12,8 @@ LIMIT = 0.2
 RATIO_TOLERANCE = 0.05
 PHASE_STEP_LIMIT = 2.0
 AMPLITUDE_STEP_LIMIT = 0.02
+PHASE_BAND_LIMIT = 1.0
+AMPLITUDE_BAND_LIMIT = 0.015
 INPUT_TOLERANCE = 0.05
 OUTPUT_TOLERANCE = 0.25
 HYSTERESIS = 0.05
@@ -38,6 +40,8 @@ class Lock:
     closed: bool
     worst_phase_step_deg: float
     worst_amplitude_step: float
+    phase_band_deg: float
+    amplitude_band: float
     f_in_measured: float
     f_out_measured: float
     cycles: int
@@ -51,10 +55,19 @@ class Lock:
         if abs(self.ratio - 2) > RATIO_TOLERANCE:
             reasons.append(f"ratio {self.ratio:.3f}")
         if not self.closed:
-            reasons.append(
-                f"trace does not close (phase step {self.worst_phase_step_deg:.2f} deg, "
-                f"amplitude step {100 * self.worst_amplitude_step:.1f} %)"
-            )
+            steps = (f"phase step {self.worst_phase_step_deg:.2f} deg, "
+                     f"amplitude step {100 * self.worst_amplitude_step:.1f} %")
+            band = (f"phase band {self.phase_band_deg:.2f} deg, "
+                    f"amplitude band {100 * self.amplitude_band:.2f} %")
+            steps_open = (self.worst_phase_step_deg > PHASE_STEP_LIMIT
+                          or self.worst_amplitude_step > AMPLITUDE_STEP_LIMIT)
+            band_open = self.phase_band_deg > PHASE_BAND_LIMIT or self.amplitude_band > AMPLITUDE_BAND_LIMIT
+            figures = []
+            if steps_open or not band_open:
+                figures.append(steps)
+            if band_open:
+                figures.append(band)
+            reasons.append(f"trace does not close ({', '.join(figures)})")
         if self.drift_deg_per_cycle >= LIMIT:
             reasons.append(f"drift {self.drift_deg_per_cycle:.3f} deg/cycle")
         return "not locked: " + ", ".join(reasons)
@@ -373,17 +386,25 @@ def measure(time, input, output, f_in, settle=100e-9, cycles=200, start=None):
     mean = theta.mean()
     phase = 90 - (90 - mean) % 180
 
-    # closure
+    # closure from cycle to cycle and about the fitted trend
     worst_phase_step = float(np.abs(np.diff(theta)).max())
     _, swing = _cycle_amplitudes(time, output, edges)
     worst_amplitude_step = float((np.abs(np.diff(swing)) / swing[:-1]).max())
-    closed = worst_phase_step <= PHASE_STEP_LIMIT and worst_amplitude_step <= AMPLITUDE_STEP_LIMIT
+    phase_band = _band(theta)
+    amplitude_band = _band(swing) / float(swing.mean())
+    closed = (
+        worst_phase_step <= PHASE_STEP_LIMIT
+        and worst_amplitude_step <= AMPLITUDE_STEP_LIMIT
+        and phase_band <= PHASE_BAND_LIMIT
+        and amplitude_band <= AMPLITUDE_BAND_LIMIT
+    )
 
     # a relative amplitude error d widens the trace as much as a phase error of d radians
     wander = float(np.ptp(theta)) / cycles
     drift = wander
     if not closed:
-        drift = max(wander, worst_phase_step, math.degrees(worst_amplitude_step))
+        drift = max(wander, worst_phase_step, math.degrees(worst_amplitude_step),
+                    phase_band, math.degrees(amplitude_band))
 
     locked = abs(ratio - 2) <= RATIO_TOLERANCE and closed and drift < LIMIT
     return Lock(
@@ -395,12 +416,21 @@ def measure(time, input, output, f_in, settle=100e-9, cycles=200, start=None):
         closed=bool(closed),
         worst_phase_step_deg=worst_phase_step,
         worst_amplitude_step=worst_amplitude_step,
+        phase_band_deg=phase_band,
+        amplitude_band=amplitude_band,
         f_in_measured=float(f_in_measured),
         f_out_measured=float(f_out_measured),
         cycles=cycles,
         t_start=float(t_start),
         t_stop=float(t_stop),
     )
+
+
+# a steady drift and a slow settling tail lie on the fitted line and leave no band
+def _band(values):
+    index = np.arange(len(values))
+    trend = np.polyval(np.polyfit(index, values, 1), index)
+    return float(np.ptp(values - trend))
 
 
 def _check_frequencies(input_edges, output_edges, f_in):
@@ -466,6 +496,8 @@ def report(lock):
         f"wander     {lock.wander_deg_per_cycle:.4f} deg/cycle",
         f"closure    phase step {lock.worst_phase_step_deg:.3f} deg, "
         f"amplitude step {100 * lock.worst_amplitude_step:.2f} %",
+        f"band       phase {lock.phase_band_deg:.3f} deg (limit {PHASE_BAND_LIMIT}), "
+        f"amplitude {100 * lock.amplitude_band:.2f} % (limit {100 * AMPLITUDE_BAND_LIMIT:g})",
         f"drift      {lock.drift_deg_per_cycle:.4f} deg/cycle (limit {LIMIT})",
         f"verdict    {lock.verdict()}",
     ))

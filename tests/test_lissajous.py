@@ -15,28 +15,59 @@ CASES = Path(__file__).parent / "cases"
 LOCK = tomllib.loads((CASES / "lock_cases.toml").read_text())
 RECORDS = tomllib.loads((CASES / "record_cases.toml").read_text())
 RECORD = LOCK["record"]
+BAND = tomllib.loads((CASES / "band_cases.toml").read_text())
 
 
-def synthesise(f_out, phase_deg=0.0, f_in=None, tone=None, length=None):
+def synthesise(f_out, phase_deg=0.0, f_in=None, tone=None, length=None, wobble=None, noise=None):
     f_in = RECORD["f_in"] if f_in is None else f_in
     length = RECORD["length"] if length is None else length
     step = 2 / (RECORD["f_in"] * RECORD["samples_per_cycle"])
     time = np.arange(int(length / step) + 1) * step
     random = np.random.default_rng(RECORD["seed"])
-    noise = RECORD["noise"]
+    noise = RECORD["noise"] if noise is None else noise
 
     wave = np.sin(2 * np.pi * f_in * time) + noise * random.standard_normal(time.size)
     inject = RECORD["input_offset"] + RECORD["input_amplitude"] * wave
 
-    wave = np.sin(2 * np.pi * f_out * time + math.radians(phase_deg))
+    phase = np.full(time.size, math.radians(phase_deg))
+    if wobble:
+        phase += phase_wobble(time, wobble)
+    wave = np.sin(2 * np.pi * f_out * time + phase)
     if tone:
         wave += tone["relative_amplitude"] * np.sin(2 * np.pi * (f_out + tone["offset"]) * time)
     output = RECORD["output_amplitude"] * (wave + noise * random.standard_normal(time.size))
     return time, inject, output
 
 
+def phase_wobble(time, wobble):
+    return np.radians(wobble["peak_to_peak_deg"] / 2) * np.sin(2 * np.pi * wobble["frequency"] * time)
+
+
 def beat_frequency(drift_deg_per_cycle):
     return RECORD["f_in"] / 2 / (1 - drift_deg_per_cycle / 360)
+
+
+def edge_times(lock):
+    return lock.t_start + np.arange(lock.cycles + 1) / lock.f_out_measured
+
+
+def cycle_middles(lock):
+    return lock.t_start + (np.arange(lock.cycles) + 0.5) / lock.f_out_measured
+
+
+def amplitude_wobble(time, case):
+    return 1 + case["peak_to_peak"] / 2 * np.sin(2 * np.pi * case["frequency"] * time)
+
+
+def trend_band(values):
+    index = np.arange(len(values))
+    design = np.column_stack((index, np.ones(len(values))))
+    residual = values - design @ np.linalg.lstsq(design, values, rcond=None)[0]
+    return float(np.ptp(residual))
+
+
+def relative_band(envelope):
+    return trend_band(envelope) / envelope.mean()
 
 
 def write_record(path, names, time, *columns, repeat=None):
@@ -102,6 +133,89 @@ def test_free_running_tone_worst_of_three():
 
     assert worst_lock.locked is case["locked"]
     assert worst_lock.drift_deg_per_cycle > LIMIT
+
+
+# bands about the fitted trend
+
+def check_band_verdict(lock, locked):
+    assert lock.locked is locked
+    assert lock.closed is locked
+    assert lock.worst_phase_step_deg < lissajous.PHASE_STEP_LIMIT
+    assert lock.worst_amplitude_step < lissajous.AMPLITUDE_STEP_LIMIT
+    assert lock.wander_deg_per_cycle < LIMIT
+    if locked:
+        assert lock.verdict() == "locked"
+        assert lock.drift_deg_per_cycle == lock.wander_deg_per_cycle
+        return
+
+    assert lock.drift_deg_per_cycle == pytest.approx(
+        max(lock.phase_band_deg, math.degrees(lock.amplitude_band)))
+    assert lock.drift_deg_per_cycle > LIMIT
+    assert lock.verdict() == (
+        f"not locked: trace does not close (phase band {lock.phase_band_deg:.2f} deg, "
+        f"amplitude band {100 * lock.amplitude_band:.2f} %), "
+        f"drift {lock.drift_deg_per_cycle:.3f} deg/cycle"
+    )
+
+
+@pytest.mark.parametrize("case", BAND["phase"], ids=lambda case: case["name"])
+def test_phase_band(case):
+    waves = synthesise(RECORD["f_in"] / 2, wobble=case, noise=BAND["noise"])
+    lock = measure(*waves, RECORD["f_in"])
+    expected = trend_band(np.degrees(phase_wobble(edge_times(lock), case)))
+
+    assert lock.phase_band_deg == pytest.approx(expected, abs=BAND["phase_tolerance_deg"])
+    assert lock.amplitude_band < lissajous.AMPLITUDE_BAND_LIMIT / 2
+    check_band_verdict(lock, case["locked"])
+
+
+@pytest.mark.parametrize("case", BAND["amplitude"], ids=lambda case: case["name"])
+def test_amplitude_band(case):
+    time, inject, output = synthesise(RECORD["f_in"] / 2, noise=BAND["noise"])
+    lock = measure(time, inject, output * amplitude_wobble(time, case), RECORD["f_in"])
+    expected = relative_band(amplitude_wobble(cycle_middles(lock), case))
+
+    assert lock.amplitude_band == pytest.approx(expected, abs=BAND["amplitude_tolerance"])
+    assert lock.phase_band_deg < lissajous.PHASE_BAND_LIMIT / 2
+    check_band_verdict(lock, case["locked"])
+
+
+@pytest.mark.parametrize("case", BAND["drift"], ids=lambda case: case["name"])
+def test_drift_with_wobble_inside_band(case):
+    waves = synthesise(beat_frequency(case["drift_deg_per_cycle"]), wobble=case["wobble"],
+                       noise=BAND["noise"])
+    lock = measure(*waves, RECORD["f_in"])
+    expected = trend_band(np.degrees(phase_wobble(edge_times(lock), case["wobble"])))
+
+    assert lock.phase_band_deg == pytest.approx(expected, abs=BAND["phase_tolerance_deg"])
+    assert lock.wander_deg_per_cycle == pytest.approx(
+        abs(case["drift_deg_per_cycle"]), rel=case["tolerance"])
+    check_band_verdict(lock, True)
+
+
+def test_settling_amplitude_inside_band():
+    time_constant = BAND["settling"]["time_constant"]
+    time, inject, output = synthesise(RECORD["f_in"] / 2, noise=BAND["noise"])
+    lock = measure(time, inject, output * (1 - np.exp(-time / time_constant)), RECORD["f_in"])
+    expected = relative_band(1 - np.exp(-cycle_middles(lock) / time_constant))
+
+    assert lock.amplitude_band == pytest.approx(expected, abs=BAND["amplitude_tolerance"])
+    check_band_verdict(lock, True)
+
+
+def test_report_band():
+    case = BAND["phase"][-1]
+    lock = measure(*synthesise(RECORD["f_in"] / 2, wobble=case, noise=BAND["noise"]), RECORD["f_in"])
+    expected = trend_band(np.degrees(phase_wobble(edge_times(lock), case)))
+    text = lissajous.report(lock)
+
+    line = re.search(r"^band +phase (\S+) deg \(limit \S+\), amplitude (\S+) % \(limit \S+\)$",
+                     text, re.MULTILINE)
+    assert line, text
+    assert float(line[1]) == pytest.approx(expected, abs=BAND["phase_tolerance_deg"])
+    assert float(line[2]) == pytest.approx(100 * lock.amplitude_band, abs=0.01)
+    assert f"verdict    {lock.verdict()}" in text
+    assert "phase band" in lock.verdict()
 
 
 # wiring and records that must raise
