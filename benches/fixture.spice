@@ -23,7 +23,5 @@ Cw_p outp vss 20f
 Cw_n outn vss 20f
 .ends next_divider
 
-* tank noise for trrandom, sized by the tank_noise bench at the slow corner (9.5 pA/sqrt(Hz),
-* the lowest of the three corners), with noise_sigma = sqrt(S / (2 noise_step)) for a one-sided S
-* a 100 ps step keeps the source's breakpoints from setting the transient's time step
-.param noise_step=100p noise_sigma=0.673u
+* about the output resistance of a kit buf_2, for pins that hold one level
+.param r_pin=400

@@ -6,35 +6,47 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from brudiv import lissajous, trim
 
 ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 VVP = ROOT / "build" / "rtl" / "brudiv_ctrl_cosim.vvp"
 
 INPUT_AMPLITUDE = 0.2
-STEP = 2e-12
+STEP = 5e-12
 EDGE = 100e-12
+# pin edges sit half a noise step off the noise source's 100 ps grid, because coincident
+# breakpoints stop ngspice with a time step too small
 OFF_GRID = 50e-12
+T_EN = 2e-9 + OFF_GRID
 SETTLE = 100e-9
 CYCLES = 200
 RECORD_CYCLES = CYCLES + 10
-PIN_NAMES = ("en", "inj_en", "d0", "d1", "d2", "d3", "d4")
 
 PROCEDURE_CODES = (8, 24)
-PROCEDURE_SLOT = 60e-9
-PROCEDURE_WINDOW = 15e-9
+PROCEDURE_SWITCH = 45e-9 + OFF_GRID
+PROCEDURE_SETTLE = 20e-9
+PROCEDURE_WINDOW = 10e-9
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
+FREE_STOP = 50e-9
+FREE_WINDOW = 10e-9
+
 DIVIDER_INPUTS = (4.788e9, 4.800e9, 4.812e9)
 WINDOW_INPUTS = (4.76e9, 4.84e9)
-SLOPE_STEP = 0.01
+FIT_STEP = 0.004
 EDGE_RUNS = 5
 EDGE_RESOLUTION = 0.001
-EDGE_STRIDE = 0.008
+EDGE_MARGIN = 0.002
 
 CLOCK_PERIOD = 10e-9
-FRAME_START = 12e-9
+FIRST_EDGE = 15e-9 + OFF_GRID
+FRAME_START = 12e-9 + OFF_GRID
+
+INJECTOR_ID = "@m.xdut.xinj.xmi.msky130_fd_pr__nfet_01v8[id]"
 
 
 class BenchError(RuntimeError):
@@ -64,82 +76,50 @@ def point_from_environment():
 
 # deck pieces
 
-def pwl(changes, initial=0.0):
-    points, level = [(0.0, initial)], initial
-    for time, new in sorted(changes):
-        if new != level:
-            # edges sit half a noise step off the trrandom grid, because coincident breakpoints stop ngspice
-            points += [(time + OFF_GRID, level), (time + OFF_GRID + EDGE, new)]
-            level = new
-    return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+def code_bits(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+        raise BenchError(f"trim code {code!r} is outside 0..31")
+    return {f"bit{bit}": code >> bit & 1 for bit in range(5)}
 
 
-def code_levels(code, vdd):
-    if not 0 <= code <= 31:
-        raise BenchError(f"trim code {code} is outside 0..31")
-    return {f"d{bit}": vdd * (code >> bit & 1) for bit in range(5)}
-
-
-def preamble(point, title, temp=None, vdd=None):
+def deck(point, title, includes, params, temp=None, vdd=None):
+    """The plain bench files under benches/ with the corner's models and cells, and the run's parameters."""
     lines = [f"* {title} at {point.corner}",
              f'.include "{point.header}"',
-             f'.include "{point.netlist}"',
-             f'.include "{ROOT}/cells/brudiv.spice"',
-             f'.include "{ROOT}/benches/fixture.spice"']
+             f'.include "{point.netlist}"']
     # the trim is taken at 27 C and 1.8 V whatever the corner, so these follow the header and win
     if temp is not None:
         lines.append(f".temp {temp:g}")
     if vdd is not None:
         lines.append(f".param vdd={vdd:g}")
+    lines += [f'.include "{ROOT / "cells" / "brudiv.spice"}"']
+    lines += [f'.include "{BENCHES / name}"' for name in ("fixture.spice", "noise_source.spice", "rig.spice", *includes)]
+    lines += [f".param {name}={value:.10g}" for name, value in params.items()]
     return lines
 
 
-def circuit(injection, pins):
-    lines = ["vdd vdd 0 {vdd}",
-             "vbench vddb 0 {vdd}",
-             "iref vdd iref 50u",
-             f"vsrc src 0 sin(0 {injection:g} {{fin}})",
-             "rsrc src inj 100",
-             "xdut inj outp outn iref en inj_en d0 d1 d2 d3 d4 vdd 0 brudiv",
-             "xload outp outn vddb 0 next_divider",
-             "inoise xdut.tp xdut.tn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)"]
-    # a kit buffer costs as much simulation time as the core, so pins held at one level share one
-    levels = {}
-    for name, source in pins.items():
-        static = re.fullmatch(r"pwl\(0 (\S+)\)", source or "")
-        if static:
-            levels.setdefault(static[1], []).append(name)
-            continue
-        if source is not None:
-            lines.append(f"v{name} {name}_drive 0 {source}")
-        lines.append(f"xpin_{name} {name}_drive {name} vddb 0 pin_driver")
-    for index, (level, names) in enumerate(levels.items()):
-        lines += [f"vlevel{index} level{index}_drive 0 {level}", f"xlevel{index} level{index}_drive level{index} vddb 0 pin_driver"]
-        lines += [f"rpin_{name} level{index} {name} 1" for name in names]
-    return lines
-
-
-def control(runs, stop, vectors, measures=(), first=0):
-    """runs: [(record name, {param: value})]; each run resets and reruns the same transient."""
+def control(runs, vectors, measures=()):
+    """runs: [(record, stop, {param: value})]; each run resets and reruns the transient with its changes."""
     probed = " ".join([vector for _, vector in vectors] + list(measures))
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(dict.fromkeys(re.findall(r"\b[vi]\([^)]*\)", probed)))]
-    for index, (record, changes) in enumerate(runs):
+    # the replica devices are read after an operating point, never during the transient
+    saved = dict.fromkeys(re.findall(r"\b[vi]\([^)]*\)|@m\.xdut[\w.]+\[\w+\]", probed))
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    for index, (record, stop, changes) in enumerate(runs):
         lines += [f"alterparam {name}={value:.10g}" for name, value in changes.items()]
         if index:
             lines.append("reset")
         lines += [f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
                   *(f"let {name} = {expression}" for name, expression in vectors if name != expression),
                   f"wrdata {record} " + " ".join(name for name, _ in vectors)]
-        lines += [line.replace("{run}", str(first + index)) for line in measures]
+        lines += [line.replace("{run}", str(index)) for line in measures]
     return lines + [".endc", ".end"]
 
 
 def simulate(point, name, lines):
     folder = point.folder
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    deck_path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     errors = [line for line in text.splitlines()
@@ -161,24 +141,26 @@ def analysis_temperatures(text):
     return sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)})
 
 
+def pin_params(code, inj_on, fin=4.8e9):
+    return {"fin": fin, "amplitude": INPUT_AMPLITUDE, "inj_on": inj_on, "t_en": T_EN, "edge": EDGE} | code_bits(code)
+
+
 # production trim
 
 def procedure(point, temp=None, vdd=None):
     """The production procedure: free-running frequency at codes 8 and 24, injection off, one transient."""
-    supply = point.vdd if vdd is None else vdd
     first, second = PROCEDURE_CODES
-    switch, stop = PROCEDURE_SLOT + 10e-9, 2 * PROCEDURE_SLOT + 10e-9
-    levels = [code_levels(first, supply), code_levels(second, supply)]
-    pins = {"en": pwl([(2e-9, supply)]), "inj_en": pwl([])}
-    pins |= {name: pwl([(switch, levels[1][name])], levels[0][name]) for name in levels[0]}
-    lines = preamble(point, "brudiv trim procedure", temp, vdd) + circuit(INPUT_AMPLITUDE, pins)
-    lines += [".param fin=4.8g"]
-    lines += control([("procedure.txt", {})], stop, [("inj", "v(inj)"), ("tank", "v(xdut.tp)-v(xdut.tn)")])
+    if code_bits(first) | {"bit4": 0} != code_bits(second) | {"bit4": 0}:
+        raise BenchError(f"codes {first} and {second} must differ in d4 alone, the only pin the procedure steps")
+    stop = PROCEDURE_SWITCH + PROCEDURE_SETTLE + PROCEDURE_WINDOW
+    params = pin_params(first, 0) | {"t_switch": PROCEDURE_SWITCH, "bit4_late": code_bits(second)["bit4"]}
+    lines = deck(point, "brudiv trim procedure", ["pins.spice", "procedure_code.spice"], params, temp, vdd)
+    lines += control([("procedure.txt", stop, {})], [("inj", "v(inj)"), ("tank", "v(xdut.tp)-v(xdut.tn)")])
     text = simulate(point, "procedure", lines)
 
     time, _, tank = lissajous.read_record(point.folder / "procedure.txt", "inj", "tank")
     frequencies = []
-    for end in (switch, stop):
+    for end in (PROCEDURE_SWITCH, stop):
         window = (end - PROCEDURE_WINDOW, end)
         _settled_or_fail(time, tank, *window, "procedure")
         frequencies.append(lissajous.frequency(time, tank, *window))
@@ -211,7 +193,7 @@ class Run:
     fault: str = ""
     swing: float = math.nan
     supply: float = math.nan
-    headroom: dict = dataclasses.field(default_factory=dict)
+    injector: float = math.nan
     settled: bool = False
 
     @property
@@ -239,95 +221,157 @@ def lock_stop(start, inputs, free_running):
     return start + SETTLE + RECORD_CYCLES / slowest
 
 
-def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None, logic=False, plot=None):
-    """One transient for each input frequency, all in one ngspice process unless the logic is co-simulated."""
-    supply = point.vdd if vdd is None else vdd
-    if logic:
-        _link_logic(point)
-        pins, start, extra = _frame_pins(code, supply)
-    else:
-        levels = code_levels(code, supply)
-        pins = {"en": pwl([(2e-9, supply)]), "inj_en": pwl([], supply)} | {key: pwl([], value) for key, value in levels.items()}
-        start, extra = 2e-9, []
-    stop = lock_stop(start, inputs, free_running)
+LOCK_VECTORS = [("inj", "v(inj)"), ("out", "v(outp)-v(outn)"), ("tank", "v(xdut.tp)-v(xdut.tn)")]
+
+
+def lock_measures(start, stop):
     window = f"from={start + SETTLE:.6g} to={stop:.6g}"
-    measures = [f"meas tran supply{{run}} avg i(vdd) {window}",
-                f"meas tran tank_dc{{run}} avg v(xdut.tp) {window}",
-                f"meas tran tank_min{{run}} min v(xdut.tp) {window}",
-                f"meas tran source_dc{{run}} avg v(xdut.xcore.sp) {window}",
-                f"meas tran source_max{{run}} max v(xdut.xcore.sp) {window}"]
-    lines = preamble(point, f"brudiv lock {name}", temp, vdd) + circuit(INPUT_AMPLITUDE, pins) + extra
-    vectors = [("inj", "v(inj)"), ("out", "v(outp)-v(outn)"), ("tank", "v(xdut.tp)-v(xdut.tn)")]
-    runs = [(f"{name}{index}.txt", {"fin": f_in}) for index, f_in in enumerate(inputs)]
-    if logic:
-        # a vvp simulation can't be reset, so each input frequency gets its own ngspice process
-        text = "".join(simulate(point, f"{name}{index}", lines + [f".param fin={inputs[index]:.10g}"] + control([run], stop, vectors, measures, index))
-                       for index, run in enumerate(runs))
-    else:
-        text = simulate(point, name, lines + [f".param fin={inputs[0]:.10g}"] + control(runs, stop, vectors, measures))
+    return [f"meas tran supply{{run}} avg i(vdd) {window}",
+            f"meas tran injector{{run}} avg {INJECTOR_ID} {window}"]
+
+
+def read_lock(point, record, f_in, start, stop, plot=False):
+    run = Run(f_in)
+    try:
+        time, inject, output = lissajous.read_record(record, "inj", "out")
+        _, _, tank = lissajous.read_record(record, "inj", "tank")
+        run.lock = lissajous.measure(time, inject, output, f_in, settle=SETTLE, cycles=CYCLES, start=start)
+        # near a lock edge the swing can still be growing after 100 ns, and such a trace has not closed
+        run.settled = _settled(time, tank, start + SETTLE, stop)
+        inside = time >= start + SETTLE
+        run.swing = float(output[inside].max() - output[inside].min())
+        if plot:
+            lissajous.plot(time, inject, output, run.lock, point.folder / "lissajous.png")
+    except lissajous.RecordError as error:
+        run.fault = str(error)
+    record.unlink(missing_ok=True)
+    return run
+
+
+def report_run(name, run):
+    print(f"{name} {run.f_in / 1e9:.4f} GHz: {run.verdict()}"
+          + (f", drift {run.lock.drift_deg_per_cycle:.4f} deg/cycle, phase {run.lock.phase_deg:.2f} deg" if run.lock else "")
+          + f", injector {1e3 * run.injector:.3f} mA")
+
+
+def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
+    """One transient for each input frequency, all in one ngspice process."""
+    stop = lock_stop(T_EN, inputs, free_running)
+    lines = deck(point, f"brudiv lock {name}", ["pins.spice", "lock_code.spice"], pin_params(code, 1, inputs[0]), temp, vdd)
+    runs = [(f"{name}{index}.txt", stop, {"fin": f_in}) for index, f_in in enumerate(inputs)]
+    text = simulate(point, name, lines + control(runs, LOCK_VECTORS, lock_measures(T_EN, stop)))
 
     results = []
     for index, f_in in enumerate(inputs):
-        record = point.folder / f"{name}{index}.txt"
-        run = Run(f_in)
-        try:
-            time, inject, output = lissajous.read_record(record, "inj", "out")
-            _, _, tank = lissajous.read_record(record, "inj", "tank")
-            run.lock = lissajous.measure(time, inject, output, f_in, settle=SETTLE, cycles=CYCLES, start=start)
-            # near a lock edge the swing can still be growing after 100 ns, and such a trace has not closed
-            run.settled = _settled(time, tank, start + SETTLE, stop)
-            inside = time >= start + SETTLE
-            run.swing = float(output[inside].max() - output[inside].min())
-            if plot == f_in:
-                lissajous.plot(time, inject, output, run.lock, point.folder / "lissajous.png")
-        except lissajous.RecordError as error:
-            run.fault = str(error)
+        run = read_lock(point, point.folder / f"{name}{index}.txt", f_in, T_EN, stop)
         run.supply = -measured(text, "supply", index)
-        run.headroom = {key: measured(text, key, index) for key in ("tank_dc", "tank_min", "source_dc", "source_max")}
+        run.injector = measured(text, "injector", index)
+        report_run(name, run)
         results.append(run)
-        record.unlink()
-        print(f"{name} {f_in / 1e9:.4f} GHz: {run.verdict()}" + (f", drift {run.lock.drift_deg_per_cycle:.4f} deg/cycle, "
-                                                                   f"phase {run.lock.phase_deg:.2f} deg" if run.lock else ""))
     return results
 
 
-def _frame_pins(code, vdd):
-    """brudiv_ctrl in d_cosim loads the code and both enables from one serial frame."""
-    if not VVP.is_file():
-        raise BenchError(f"{VVP} is missing: run 'make' first")
-    bits = [1, 1] + [code >> bit & 1 for bit in range(4, -1, -1)]
-    first_edge = 15e-9
-    select_high = first_edge + len(bits) * CLOCK_PERIOD - CLOCK_PERIOD / 2
-    load = first_edge + len(bits) * CLOCK_PERIOD
-    data = [(first_edge - CLOCK_PERIOD / 2 + index * CLOCK_PERIOD, vdd * bit) for index, bit in enumerate(bits)]
-    clock = [(first_edge + (edge - 1) * CLOCK_PERIOD + offset, level)
-             for edge in range(len(bits) + 2) for offset, level in ((0.0, vdd), (CLOCK_PERIOD / 2, 0.0))]
-    digital = {"clk": pwl(clock),
-               "rst_n": pwl([(5e-9, vdd)]),
-               "csb": pwl([(FRAME_START, 0.0), (select_high, vdd)], vdd),
-               "sdi": pwl(data)}
-    outputs = ["inj_en", "en", "d4", "d3", "d2", "d1", "d0"]
-    extra = [f"v{name} {name} 0 {source}" for name, source in digital.items()]
-    extra += ["astimulus [clk rst_n csb sdi] [clk_d rst_n_d csb_d sdi_d] stimulus_bridge",
-              # equal thresholds keep clk out of x, which the logic would take as a second edge
-              ".model stimulus_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p",
-              "actrl [clk_d rst_n_d csb_d sdi_d] [" + " ".join(f"{name}_d" for name in outputs) + "] ctrl_cosim",
-              f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=10p',
-              "aoutputs [" + " ".join(f"{name}_d" for name in outputs) + "] [" + " ".join(f"{name}_drive" for name in outputs) + "] output_bridge",
-              ".model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p"]
-    pins = {name: None for name in PIN_NAMES}
-    return pins, load, extra
+def free_running(point, code, temp=None, vdd=None):
+    """Free-running frequency at the run's own temperature and supply, injection off."""
+    lines = deck(point, "brudiv free running", ["pins.spice", "lock_code.spice"], pin_params(code, 0), temp, vdd)
+    lines += control([("free.txt", FREE_STOP, {})], [("inj", "v(inj)"), ("tank", "v(xdut.tp)-v(xdut.tn)")])
+    simulate(point, "free", lines)
+    time, _, tank = lissajous.read_record(point.folder / "free.txt", "inj", "tank")
+    window = (FREE_STOP - FREE_WINDOW, FREE_STOP)
+    _settled_or_fail(time, tank, *window, "free running")
+    return lissajous.frequency(time, tank, *window)
+
+
+# whole divider with its logic
+
+def frame_params(code):
+    return pin_params(code, 1) | {
+        "period": CLOCK_PERIOD,
+        "t_reset": 5e-9 + OFF_GRID,
+        "t_clock": FIRST_EDGE - CLOCK_PERIOD,
+        "t_select": FRAME_START,
+        "t_release": FIRST_EDGE + 6.5 * CLOCK_PERIOD,
+        "t_data": FIRST_EDGE - CLOCK_PERIOD / 2,
+    }
+
+
+HEADROOM_FIGURES = ("colpitts_margin_v", "pair_vt_minus_2a_v", "tank_dc_v", "tank_min_v", "source_dc_v", "source_min_v", "bias_settle_ns")
+
+
+def frame_load():
+    """The clk edge at which csb is high again and the frame takes effect."""
+    return FIRST_EDGE + 7 * CLOCK_PERIOD
+
+
+HEADROOM = [
+    # colpitts device at its conduction peak, when tp is at its trough
+    "meas tran t_trough min_at v(xdut.tp) {window}",
+    "meas tran trough_tp find v(xdut.tp) at=t_trough",
+    "meas tran trough_tn find v(xdut.tn) at=t_trough",
+    "meas tran trough_sp find v(xdut.xcore.sp) at=t_trough",
+    "meas tran trough_vg find v(xdut.vg) at=t_trough",
+    "meas tran tank_dc avg v(xdut.tp) {window}",
+    "meas tran source_dc avg v(xdut.xcore.sp) {window}",
+    "meas tran source_min min v(xdut.xcore.sp) {window}",
+    # bias at enable: the injector gate and the tail gate against their final values
+    "meas tran t_enable when v(en)=$&half rise=1",
+    "meas tran gi_final avg v(xdut.xinj.gi) {window}",
+    "meas tran vbn_final avg v(xdut.vbn) {window}",
+    "let gi_level = 0.95 * gi_final",
+    "let vbn_level = 0.95 * vbn_final",
+    "meas tran t_gi when v(xdut.xinj.gi)=$&gi_level rise=1",
+    "meas tran t_vbn when v(xdut.vbn)=$&vbn_level rise=1",
+    "alter vrn_d dc = trough_tp",
+    "alter vrn_g dc = trough_vg",
+    "alter vrn_s dc = trough_sp",
+    # pair device xmp2 at its peak current: gate tp at the trough, drain tn at the peak
+    "alter vrp_g dc = trough_tp",
+    "alter vrp_d dc = trough_tn",
+    "op",
+    "let vdsat_n = @m.xrn.msky130_fd_pr__nfet_01v8[vdsat]",
+    "let vth_p = abs(@m.xrp.msky130_fd_pr__pfet_01v8[vth])",
+    "setplot tran1",
+    "let colpitts_margin_v = trough_tp - trough_sp - op1.vdsat_n",
+    "let pair_vt_minus_2a_v = op1.vth_p - (trough_tn - trough_tp)",
+    "let tank_min_v = trough_tp",
+    "let tank_dc_v = tank_dc",
+    "let source_dc_v = source_dc",
+    "let source_min_v = source_min",
+    "let bias_settle_ns = 1e9 * (max(t_gi, t_vbn) - t_enable)",
+    *(f"print {name}" for name in HEADROOM_FIGURES),
+]
+
+
+def divider_run(point, code, f_in, free, headroom):
+    _link_logic(point)
+    start = frame_load()
+    stop = lock_stop(start, [f_in], free)
+    name = f"divider_{f_in / 1e6:.0f}"
+    measures = lock_measures(start, stop)
+    includes = ["frame.spice"]
+    if headroom:
+        includes.append("replica.spice")
+        window = f"from={start + SETTLE:.6g} to={stop:.6g}"
+        measures += ["let half = v(vdd)[0] / 2"] + [line.replace("{window}", window) for line in HEADROOM]
+    lines = deck(point, "brudiv divider with its logic", includes, frame_params(code) | {"fin": f_in})
+    text = simulate(point, name, lines + control([(f"{name}.txt", stop, {})], LOCK_VECTORS, measures))
+    run = read_lock(point, point.folder / f"{name}.txt", f_in, start, stop, plot=headroom)
+    run.supply = -measured(text, "supply", 0)
+    run.injector = measured(text, "injector", 0)
+    report_run("divider", run)
+    if headroom:
+        for key in HEADROOM_FIGURES:
+            print(f"{key} = {measured(text, key):.4f}")
+    return run
 
 
 def _link_logic(point):
+    if not VVP.is_file():
+        raise BenchError(f"{VVP} is missing: run 'make' first")
+    # ngspice lowers the case of d_cosim's path, so the logic is linked under its own lower-case name
     target = point.folder / VVP.name
     target.unlink(missing_ok=True)
     target.symlink_to(VVP)
-
-
-def print_headroom(run):
-    for key, value in run.headroom.items():
-        print(f"{key}_v = {value:.4f}")
 
 
 def worst_drift(runs):
@@ -347,16 +391,21 @@ def print_drift(runs):
         print(f"drift_deg_per_cycle = {chosen.drift:.5f}")
 
 
+def print_injector(runs):
+    print(f"injector_ma = {1e3 * lissajous.worst(runs, 'min', key='injector').injector:.4f}")
+
+
 # benches
 
 def divider(point):
     setting = procedure(point)
-    runs = lock_runs(point, "divider", setting.code, DIVIDER_INPUTS, setting.frequency, logic=True, plot=4.800e9)
+    # a vvp simulation can't be reset, so each input frequency gets its own ngspice process
+    runs = [divider_run(point, setting.code, f_in, setting.frequency, f_in == 4.800e9) for f_in in DIVIDER_INPUTS]
     print_drift(runs)
     centre = runs[DIVIDER_INPUTS.index(4.800e9)]
-    print_headroom(centre)
     print(f"swing_mvpp = {lissajous.worst(runs, 'min', key='swing').swing * 1e3:.1f}")
     print(f"power_mw = {centre.supply * point.vdd * 1e3:.3f}")
+    print_injector(runs)
     print(f"code = {setting.code}")
 
 
@@ -364,19 +413,21 @@ def window(point):
     setting = procedure(point, TRIM_TEMP, TRIM_VDD)
     runs = lock_runs(point, "window", setting.code, WINDOW_INPUTS, setting.frequency)
     print_drift(runs)
+    print_injector(runs)
     print(f"code = {setting.code}")
 
 
 def lockrange(point):
     setting = procedure(point, TRIM_TEMP, TRIM_VDD)
-    ranges = [lock_range(point, setting, "lockrange")]
+    ranges = [lock_range(point, setting.code, "lockrange")]
     if point.process == "ss":
         # slow devices are weakest hot, so the slow corner is searched again at 125 C and 1.62 V
-        ranges.append(lock_range(point, setting, "lockrange_hot", temp=125.0, vdd=1.62))
+        ranges.append(lock_range(point, setting.code, "lockrange_hot", temp=125.0, vdd=1.62))
     chosen = lissajous.worst(ranges, "min", key="percent")
     print(f"range_pct = {chosen.percent:.3f}")
     print(f"low_ghz = {chosen.low / 1e9:.5f}")
     print(f"high_ghz = {chosen.high / 1e9:.5f}")
+    print(f"injector_ma = {1e3 * min(found.injector for found in ranges):.4f}")
     print(f"code = {setting.code}")
 
 
@@ -384,90 +435,115 @@ def lockrange(point):
 class Range:
     low: float
     high: float
+    injector: float = math.nan
 
     @property
     def percent(self):
         return 100 * (self.high - self.low) / ((self.high + self.low) / 2)
 
 
+def adler_fit(offsets, phases_deg):
+    """Half range h and path phase theta0 from sin(phase - theta0) = offset / h, by linear least squares.
+
+    offsets are f_in/2 - f_free in Hz, phases the locked output phase against half the input.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    phases = np.radians(_unwrapped(phases_deg))
+    if len(offsets) < 2 or len(offsets) != len(phases):
+        raise BenchError("the Adler fit needs two or more locked points")
+    system = np.column_stack((np.sin(phases), np.cos(phases)))
+    (a, b), *_ = np.linalg.lstsq(system, offsets, rcond=None)
+    half = math.hypot(a, b)
+    if not half > 0:
+        raise BenchError("the Adler fit gives no half range")
+    return half, math.degrees(math.atan2(-b, a))
+
+
+def _unwrapped(phases_deg):
+    """The lock phase is defined modulo 180 degrees; take each point nearest the first."""
+    phases = np.asarray(phases_deg, dtype=float)
+    return phases[0] + (phases - phases[0] + 90) % 180 - 90
+
+
 @dataclasses.dataclass
 class Edge:
     direction: int
     inner: float
-    phase: float
     outer: float = None
     probes: int = 0
 
-    def next_probe(self, centre, centre_phase, predicted):
-        if self.outer is not None:
-            return (self.inner + self.outer) / 2
+    def bracketed(self, centre):
+        return self.outer is not None and abs(self.outer - self.inner) <= EDGE_RESOLUTION * centre * 1.0001
+
+    def probes_for(self, predicted, centre):
+        """Both sides of the predicted edge first, then steps out or in until a bracket, then halving."""
+        step = 2 * EDGE_MARGIN * centre
         if self.probes == 0:
-            return centre + self.direction * predicted
-        # Adler again from the last locked probe; the lock phase nears 45 degrees at the edge
-        half = _adler_half_range(abs(self.inner - centre), self.phase - centre_phase)
-        step = min(max(half * 1.05 - abs(self.inner - centre), EDGE_STRIDE / 2 * centre), EDGE_STRIDE * centre)
-        return self.inner + self.direction * step
+            return [predicted - self.direction * step / 2, predicted + self.direction * step / 2]
+        if self.outer is None:
+            return [self.inner + self.direction * step]
+        if abs(self.outer - self.inner) > step * 1.0001:
+            return [self.outer - self.direction * step]
+        return [(self.inner + self.outer) / 2]
 
-    def settled(self, centre):
-        return self.outer is not None and abs(self.outer - self.inner) <= EDGE_RESOLUTION * centre or self.probes >= EDGE_RUNS
+    def take(self, run):
+        self.probes += 1
+        if run.lock is None:
+            raise BenchError(f"no lock reading at {run.f_in / 1e9:.4f} GHz: {run.fault}")
+        if (run.f_in - self.inner) * self.direction <= 0:
+            print(f"a probe at {run.f_in / 1e9:.4f} GHz fell inside the locked {self.inner / 1e9:.4f} GHz and is not used")
+        elif run.locked:
+            self.inner = run.f_in
+        elif self.outer is None or (self.outer - run.f_in) * self.direction > 0:
+            self.outer = run.f_in
 
 
-def lock_range(point, setting, name, temp=None, vdd=None):
-    """Each edge predicted from the locked phase near the centre, then bracketed by at most EDGE_RUNS runs."""
-    centre = 2 * setting.frequency
-    inputs = (centre, centre * (1 + SLOPE_STEP))
-    first = lock_runs(point, f"{name}_centre", setting.code, inputs, setting.frequency, temp, vdd)
-    if not first[0].locked:
-        print(f"{name}: not locked at the centre, {centre / 1e9:.4f} GHz")
-        return Range(centre, centre)
-    centre_phase = first[0].lock.phase_deg
-    half = SLOPE_STEP * centre
-    if first[1].locked:
-        half = _adler_half_range(SLOPE_STEP * centre, first[1].lock.phase_deg - centre_phase)
-    print(f"{name}: centre {centre / 1e9:.4f} GHz, predicted half range {100 * half / centre:.2f} %")
+def lock_range(point, code, name, temp=None, vdd=None):
+    """Adler fit from the free-running frequency and three locks near it, then each edge bracketed."""
+    free = free_running(point, code, temp, vdd)
+    centre = 2 * free
+    inputs = [centre * (1 + step * FIT_STEP) for step in (-1, 0, 1)]
+    first = lock_runs(point, f"{name}_fit", code, inputs, free, temp, vdd)
+    injector = min(run.injector for run in first)
+    locked = [run for run in first if run.locked]
+    print(f"{name}: free running at {free / 1e9:.5f} GHz, {len(locked)} of 3 fit points locked")
+    if len(locked) < 2:
+        print(f"{name}: no Adler fit, the lock range is taken as empty")
+        return Range(centre, centre, injector)
+    half, theta = adler_fit([run.f_in / 2 - free for run in locked], [run.lock.phase_deg for run in locked])
+    predicted = [centre - 2 * half, centre + 2 * half]
+    print(f"{name}: Adler fit half range {100 * 2 * half / centre:.3f} %, path phase {theta:.2f} deg, "
+          f"edges predicted at {predicted[0] / 1e9:.4f} and {predicted[1] / 1e9:.4f} GHz")
 
-    edges = [Edge(-1, centre, centre_phase), Edge(+1, centre, centre_phase)]
-    if first[1].locked:
-        edges[1].inner, edges[1].phase = inputs[1], first[1].lock.phase_deg
+    edges = [Edge(-1, min(run.f_in for run in locked)), Edge(+1, max(run.f_in for run in locked))]
     for step in range(EDGE_RUNS):
-        active = [edge for edge in edges if not edge.settled(centre)]
+        active = [edge for edge in edges if not edge.bracketed(centre) and edge.probes < EDGE_RUNS]
         if not active:
             break
-        probes = [edge.next_probe(centre, centre_phase, half) for edge in active]
-        runs = lock_runs(point, f"{name}_edge{step}", setting.code, probes, setting.frequency, temp, vdd)
-        for edge, run in zip(active, runs):
-            edge.probes += 1
-            if run.lock is None:
-                raise BenchError(f"{name}: no lock reading at {run.f_in / 1e9:.4f} GHz: {run.fault}")
-            if run.locked:
-                edge.inner, edge.phase = run.f_in, run.lock.phase_deg
-            else:
-                edge.outer = run.f_in
+        probes = [(edge, probe) for edge, guess in zip(edges, predicted) if edge in active for probe in edge.probes_for(guess, centre)]
+        runs = lock_runs(point, f"{name}_edge{step}", code, [probe for _, probe in probes], free, temp, vdd)
+        for (edge, _), run in zip(probes, runs):
+            edge.take(run)
+        injector = min([injector] + [run.injector for run in runs])
     for edge in edges:
         side = "high" if edge.direction > 0 else "low"
         if edge.outer is None:
-            print(f"{name}: the {side} edge lies beyond {edge.inner / 1e9:.4f} GHz, which is taken as the edge")
+            print(f"{name}: the {side} edge was not bracketed, it lies beyond {edge.inner / 1e9:.4f} GHz (a bound)")
         else:
             print(f"{name}: {side} edge between {edge.inner / 1e9:.4f} and {edge.outer / 1e9:.4f} GHz")
-    return Range(edges[0].inner, edges[1].inner)
+    return Range(edges[0].inner, edges[1].inner, injector)
 
 
-def _adler_half_range(offset, phase_turn):
-    """Adler: sin(2 dphase) = offset / half range, the lock phase taken against half the input."""
-    turn = min(math.radians(2 * abs(phase_turn)), math.radians(85))
-    return offset / math.sin(turn) if turn > 0 else 6 * offset
-
-
-BENCHES = {"divider": divider, "window": window, "lockrange": lockrange}
+COMMANDS = {"divider": divider, "window": window, "lockrange": lockrange}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m brudiv.benches {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        print(f"usage: python3 -m brudiv.benches {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[0]](point_from_environment())
+        COMMANDS[argv[0]](point_from_environment())
     except (BenchError, lissajous.RecordError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1

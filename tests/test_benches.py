@@ -1,36 +1,53 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from brudiv import benches
 
 
-def test_code_levels_msb_is_d4():
-    levels = benches.code_levels(18, 1.8)
-
-    assert levels == {"d0": 0.0, "d1": 1.8, "d2": 0.0, "d3": 0.0, "d4": 1.8}
+def test_code_bits_msb_is_bit4():
+    assert benches.code_bits(18) == {"bit0": 0, "bit1": 1, "bit2": 0, "bit3": 0, "bit4": 1}
 
 
-@pytest.mark.parametrize("code", [-1, 32])
+@pytest.mark.parametrize("code", [-1, 32, 3.0, True])
 def test_code_outside_bank_fails(code):
     with pytest.raises(benches.BenchError, match="outside 0..31"):
-        benches.code_levels(code, 1.8)
+        benches.code_bits(code)
 
 
-def test_pwl_edges_sit_off_the_noise_grid():
-    source = benches.pwl([(2e-9, 1.8)])
-    times = [float(word) for word in source[4:-1].split()[0::2]]
+def test_procedure_codes_differ_in_d4_alone():
+    first, second = (benches.code_bits(code) for code in benches.PROCEDURE_CODES)
 
-    assert times == pytest.approx([0.0, 2.05e-9, 2.15e-9])
+    assert {key for key in first if first[key] != second[key]} == {"bit4"}
 
 
-def test_static_pins_share_one_buffer_per_level():
-    pins = {"en": benches.pwl([(2e-9, 1.8)]), "d0": benches.pwl([], 1.8), "d1": benches.pwl([], 1.8), "d2": benches.pwl([])}
-    lines = benches.circuit(0.2, pins)
-    drivers = [line for line in lines if line.endswith("pin_driver")]
+def test_only_switching_pins_take_a_kit_buffer():
+    buffered = set()
+    for name in ("pins.spice", "lock_code.spice"):
+        text = (benches.BENCHES / name).read_text()
+        buffered |= set(re.findall(r"(?m)^x\w+ \w+ (\w+) vddb 0 pin_driver", text))
 
-    assert len(drivers) == 3
-    assert sum(line.startswith("rpin_") for line in lines) == 3
+    assert buffered == {"en"}
+
+
+def test_pin_edges_sit_off_the_noise_grid():
+    grid = 100e-12
+    times = [benches.T_EN, benches.PROCEDURE_SWITCH, benches.FIRST_EDGE, benches.FRAME_START]
+
+    for time in times:
+        assert (time / grid) % 1 == pytest.approx(0.5)
+
+
+def test_deck_overrides_follow_the_header():
+    point = benches.Point("slow", "ss", 1.62, -40.0, Path("/h.spice"), Path("/n.spice"), Path("/tmp"))
+    lines = benches.deck(point, "t", ["pins.spice"], {"fin": 4.8e9}, temp=27.0, vdd=1.8)
+
+    header = lines.index('.include "/h.spice"')
+    assert lines.index(".temp 27") > header
+    assert lines.index(".param vdd=1.8") > header
+    assert lines[-1] == ".param fin=4800000000"
 
 
 def test_environment_must_come_from_signoff(monkeypatch):
@@ -41,10 +58,31 @@ def test_environment_must_come_from_signoff(monkeypatch):
         benches.point_from_environment()
 
 
-def test_adler_half_range_from_phase_turn():
-    # 15 degrees of lock phase is 30 degrees of Adler phase, and sin(30 deg) = 0.5
-    assert benches._adler_half_range(0.01, 15.0) == pytest.approx(0.02)
-    assert benches._adler_half_range(0.01, -15.0) == pytest.approx(0.02)
+def adler_points(half, theta, offsets):
+    return [theta + math.degrees(math.asin(offset / half)) for offset in offsets]
+
+
+@pytest.mark.parametrize("half, theta", [(60e6, 12.0), (40e6, -30.0), (90e6, 75.0)])
+def test_adler_fit_recovers_half_range_and_path_phase(half, theta):
+    offsets = [-10e6, 0.0, 10e6]
+
+    found_half, found_theta = benches.adler_fit(offsets, adler_points(half, theta, offsets))
+
+    assert found_half == pytest.approx(half, rel=1e-6)
+    assert found_theta == pytest.approx(theta, abs=1e-6)
+
+
+def test_adler_fit_takes_phases_modulo_180():
+    offsets = [-10e6, 0.0, 10e6]
+    phases = adler_points(50e6, 88.0, offsets)
+    wrapped = [phase - 180 if phase > 90 else phase for phase in phases]
+
+    assert benches.adler_fit(offsets, wrapped)[0] == pytest.approx(50e6, rel=1e-6)
+
+
+def test_adler_fit_needs_two_points():
+    with pytest.raises(benches.BenchError, match="two or more"):
+        benches.adler_fit([0.0], [10.0])
 
 
 def test_lock_stop_covers_the_slower_of_input_and_free_running():
@@ -55,35 +93,47 @@ def test_lock_stop_covers_the_slower_of_input_and_free_running():
     assert by_core == pytest.approx(benches.SETTLE + benches.RECORD_CYCLES / (0.97 * 2.2e9))
 
 
-def edge_search(edge_ghz, predicted, centre=4.8):
-    """Drive one Edge against a divider that locks up to edge_ghz; returns the edge and the probe count."""
-    edge = benches.Edge(+1, centre, 0.0)
-    while not edge.settled(centre):
-        probe = edge.next_probe(centre, 0.0, predicted)
-        edge.probes += 1
-        if probe <= edge_ghz:
-            offset = (probe - centre) / (edge_ghz - centre)
-            edge.inner, edge.phase = probe, math.degrees(math.asin(min(offset, 1.0))) / 2
-        else:
-            edge.outer = probe
+class Probe:
+    def __init__(self, f_in, locked):
+        self.f_in, self.locked, self.lock, self.fault = f_in, locked, object(), ""
+
+
+def edge_search(direction, edge_ghz, predicted_ghz, inner_ghz=4.8, centre=4.8):
+    """Drive one Edge against a divider that locks out to edge_ghz; returns the edge."""
+    edge = benches.Edge(direction, inner_ghz)
+    while not edge.bracketed(centre) and edge.probes < benches.EDGE_RUNS:
+        for probe in edge.probes_for(predicted_ghz, centre):
+            edge.take(Probe(probe, (probe - edge_ghz) * direction <= 0))
     return edge
 
 
-@pytest.mark.parametrize("edge_ghz", [4.87, 4.90, 4.95])
-def test_edge_search_is_bounded_and_conservative(edge_ghz):
-    edge = edge_search(edge_ghz, predicted=0.07)
+@pytest.mark.parametrize("direction, edge_ghz, predicted_ghz", [
+    (+1, 4.95, 4.95), (+1, 4.95, 4.94), (+1, 4.95, 4.965), (-1, 4.62, 4.63), (-1, 4.62, 4.61)])
+def test_edge_search_brackets_a_well_predicted_edge(direction, edge_ghz, predicted_ghz):
+    edge = edge_search(direction, edge_ghz, predicted_ghz)
 
     assert edge.probes <= benches.EDGE_RUNS
-    assert edge.inner <= edge_ghz
+    assert (edge_ghz - edge.inner) * direction >= 0
+    assert (edge.outer - edge_ghz) * direction > 0
+    assert abs(edge.outer - edge.inner) <= benches.EDGE_RESOLUTION * 4.8 * 1.0001
+
+
+@pytest.mark.parametrize("direction, edge_ghz, predicted_ghz", [(+1, 4.99, 4.93), (-1, 4.55, 4.65)])
+def test_edge_search_is_bounded_and_conservative_when_badly_predicted(direction, edge_ghz, predicted_ghz):
+    edge = edge_search(direction, edge_ghz, predicted_ghz)
+
+    assert edge.probes <= benches.EDGE_RUNS
+    assert (edge_ghz - edge.inner) * direction >= 0
     if edge.outer is not None:
-        assert edge.outer > edge_ghz
+        assert (edge.outer - edge_ghz) * direction > 0
 
 
-def test_edge_search_brackets_a_near_edge_to_the_resolution():
-    edge = edge_search(4.88, predicted=0.08)
+def test_probe_inside_the_locked_edge_is_not_taken():
+    edge = benches.Edge(+1, 4.85)
 
-    assert edge.outer is not None
-    assert edge.outer - edge.inner <= benches.EDGE_RESOLUTION * 4.8 * 1.0001
+    edge.take(Probe(4.82, False))
+
+    assert edge.inner == 4.85 and edge.outer is None
 
 
 def test_smaller_range_is_reported():
