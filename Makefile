@@ -7,7 +7,7 @@ CTRL_COSIM_VVP := build/rtl/brudiv_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 DIVIDER_RUN := build/signoff/brudiv.sim.divider/spec/divider/tt
 
-.PHONY: all clean test check divider blocks plots
+.PHONY: all clean test check divider blocks plots layout extract
 
 all: $(CTRL_COSIM_VVP)
 
@@ -19,7 +19,7 @@ $(CTRL_COSIM_VVP): $(CTRL_RTL) benches/brudiv_ctrl_cosim.sv
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test extract
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit $$?; \
@@ -29,6 +29,23 @@ divider: all
 	$(SIGNOFF) sim signoff/brudiv.toml divider --corner tt
 	grep "GHz" $(DIVIDER_RUN)/command.log
 	cp $(DIVIDER_RUN)/lissajous.png build/divider_lissajous.png
+
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := brudiv_core brudiv_trim
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+# Magic's extraction through signoff, with the fingers joined again so that ngspice evaluates
+# one device where the layout has many
+extract: $(LAYOUT_CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice brudiv/fingers.py
+	$(SIGNOFF) extract signoff/$*.toml
+	$(PYTHON) -m brudiv.fingers build/extracted/$*.spice $@
 
 blocks: all
 	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt

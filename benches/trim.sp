@@ -4,28 +4,20 @@ brudiv free-running frequency over every trim code, injection off
 
 * a code holds for 30 ns because bit 4 still moves the frequency by 0.01 % at 20 ns after it
 * turns on, and the post script rejects a slot that drifts by more than 0.02 % in its last 5 ns
-* every pin edge lies half a noise step off the trrandom grid, because an edge on a noise
-* breakpoint stops ngspice with a timestep too small
-.param t_en={5n + noise_step / 2} hold=60n slot=30n edge=100p
+* every pin edge lies half a step off the noise source's 100 ps grid, because an edge on a
+* breakpoint stops ngspice with a time step too small
+.param t_en=5.05n hold=60n slot=30n edge=100p
 .param t_code={t_en + hold}
 
-xdut inj outp outn iref en inj_en d0 d1 d2 d3 d4 vdd 0 brudiv
-vdd vdd 0 {vdd}
-iref vdd iref 50u
-
-* injection off, termination kept
-vsrc src 0 sin(0 0 4.8g)
-rsrc src inj 100
-xload outp outn vdd 0 next_divider
-
-* tank noise, the only differential drive of the symmetric core
-inoise xdut.tp xdut.tn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+.param fin=4.8g amplitude=0
+.include "noise_source.spice"
+.include "rig.spice"
 
 * enable and injection enable
 ven en_drive 0 pwl(0 0 {t_en} 0 {t_en + edge} {vdd})
-xen en_drive en vdd 0 pin_driver
-vinj_en inj_en_drive 0 0
-xinj_en inj_en_drive inj_en vdd 0 pin_driver
+xen en_drive en vddb 0 pin_driver
+vinj_en inj_en_level 0 0
+rinj_en inj_en_level inj_en {r_pin}
 
 * binary count from code 0, one code a slot after the hold
 vd0 d0_drive 0 pulse(0 {vdd} {t_code} {edge} {edge} {slot - edge} {2 * slot})
@@ -33,24 +25,17 @@ vd1 d1_drive 0 pulse(0 {vdd} {t_code + slot} {edge} {edge} {2 * slot - edge} {4 
 vd2 d2_drive 0 pulse(0 {vdd} {t_code + 3 * slot} {edge} {edge} {4 * slot - edge} {8 * slot})
 vd3 d3_drive 0 pulse(0 {vdd} {t_code + 7 * slot} {edge} {edge} {8 * slot - edge} {16 * slot})
 vd4 d4_drive 0 pulse(0 {vdd} {t_code + 15 * slot} {edge} {edge} {16 * slot - edge} {32 * slot})
-xd0 d0_drive d0 vdd 0 pin_driver
-xd1 d1_drive d1 vdd 0 pin_driver
-xd2 d2_drive d2 vdd 0 pin_driver
-xd3 d3_drive d3 vdd 0 pin_driver
-xd4 d4_drive d4 vdd 0 pin_driver
+xd0 d0_drive d0 vddb 0 pin_driver
+xd1 d1_drive d1 vddb 0 pin_driver
+xd2 d2_drive d2 vddb 0 pin_driver
+xd3 d3_drive d3 vddb 0 pin_driver
+xd4 d4_drive d4 vddb 0 pin_driver
 
-.tran 4p {t_code + 31 * slot} 0 4p
+.tran 5p {t_code + 31 * slot} 0 5p
 
 .control
-save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.tp) v(xdut.tn) @inoise[current]
+save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.tp) v(xdut.tn)
 run
-
-* a trrandom source with a delay of half its step ran silent in ngspice 45, so the source is checked
-let noise_peak_ua = 1e6 * vecmax(abs(@inoise[current]))
-print noise_peak_ua
-if noise_peak_ua = 0
-  echo error: the tank noise source stayed silent
-end
 
 * the code is read back at the pins, so the post script needs no copy of the schedule
 * each pin is thresholded on its own because the switch gates pick up the tank swing

@@ -103,12 +103,13 @@ def control(runs, vectors, measures=()):
     probed = " ".join([vector for _, vector in vectors] + list(measures))
     # the replica devices are read after an operating point, never during the transient
     saved = dict.fromkeys(re.findall(r"\b[vi]\([^)]*\)|@m\.xdut[\w.]+\[\w+\]", probed))
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (record, stop, changes) in enumerate(runs):
         lines += [f"alterparam {name}={value:.10g}" for name, value in changes.items()]
         if index:
             lines.append("reset")
-        lines += [f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
+        # reset drops the saved device currents, so the list is given again for every run
+        lines += ["save " + " ".join(saved), f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
                   *(f"let {name} = {expression}" for name, expression in vectors if name != expression),
                   f"wrdata {record} " + " ".join(name for name, _ in vectors)]
         lines += [line.replace("{run}", str(index)) for line in measures]

@@ -1,0 +1,53 @@
+brudiv bias at enable: en and inj_en rise together, as a frame from the control logic sets them
+.include "../cells/brudiv.spice"
+.include "fixture.spice"
+.include "noise_source.spice"
+.include "rig.spice"
+
+.param fin=4.8g amplitude=0.2 t_en=5.05n edge=100p
+
+* both enables through kit buffers, the code held at 16 through a buffer-like source resistance
+ven en_drive 0 pwl(0 0 {t_en} 0 {t_en + edge} {vdd})
+xen en_drive en vddb 0 pin_driver
+xinj_en en_drive inj_en vddb 0 pin_driver
+vcode_low code_low 0 0
+vcode_high code_high 0 {vdd}
+rd0 code_low d0 {r_pin}
+rd1 code_low d1 {r_pin}
+rd2 code_low d2 {r_pin}
+rd3 code_low d3 {r_pin}
+rd4 code_high d4 {r_pin}
+
+.control
+save v(vdd) v(en) v(xdut.vbn) v(xdut.vbi) v(xdut.xinj.gi) @m.xdut.xinj.xmi.msky130_fd_pr__nfet_01v8[id]
+tran 5p 40n 0 5p
+
+* each bias against its value 25 to 35 ns after en
+let half = v(vdd)[0] / 2
+meas tran t_enable when v(en)=$&half rise=1
+meas tran vbn_final avg v(xdut.vbn) from=30n to=40n
+meas tran vbi_final avg v(xdut.vbi) from=30n to=40n
+meas tran gi_final avg v(xdut.xinj.gi) from=30n to=40n
+meas tran injector_a avg @m.xdut.xinj.xmi.msky130_fd_pr__nfet_01v8[id] from=30n to=40n
+let vbn_level = 0.95 * vbn_final
+let vbi_level = 0.95 * vbi_final
+let gi_level = 0.95 * gi_final
+meas tran t_vbn when v(xdut.vbn)=$&vbn_level rise=1
+meas tran t_vbi when v(xdut.vbi)=$&vbi_level rise=1
+meas tran t_gi when v(xdut.xinj.gi)=$&gi_level rise=1
+
+let vbn_settle_ns = 1e9 * (t_vbn - t_enable)
+let injector_settle_ns = 1e9 * (max(t_vbi, t_gi) - t_enable)
+let bias_settle_ns = max(vbn_settle_ns, injector_settle_ns)
+let injector_ma = 1e3 * injector_a
+let vbn_v = vbn_final
+let vbi_v = vbi_final
+print vbn_settle_ns
+print injector_settle_ns
+print bias_settle_ns
+print injector_ma
+print vbn_v
+print vbi_v
+.endc
+
+.end
