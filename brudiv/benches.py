@@ -250,9 +250,10 @@ def read_lock(point, record, f_in, start, stop, plot=False):
 
 
 def report_run(name, run):
-    print(f"{name} {run.f_in / 1e9:.4f} GHz: {run.verdict()}"
-          + (f", drift {run.lock.drift_deg_per_cycle:.4f} deg/cycle, phase {run.lock.phase_deg:.2f} deg" if run.lock else "")
-          + f", injector {1e3 * run.injector:.3f} mA")
+    # an unlocked verdict already names its drift
+    shown = f", drift {run.lock.drift_deg_per_cycle:.4f} deg/cycle" if run.locked else ""
+    shown += f", phase {run.lock.phase_deg:.2f} deg" if run.lock else ""
+    print(f"{name} {run.f_in / 1e9:.4f} GHz: {run.verdict()}{shown}, injector {1e3 * run.injector:.3f} mA")
 
 
 def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):

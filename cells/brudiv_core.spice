@@ -1,7 +1,7 @@
 .subckt brudiv_core tp tn cm vg vbn vdd vss
 
 * cross-coupled pmos pair, own wells at vdd
-XMP1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 ; wide for gm/id, start-up needs about 2x the tank loss
+XMP1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 ; 120 um, the pair's gm at 2x the cm injection sets much of the lock range
 XMP2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
 * common-gate colpitts pair
@@ -9,22 +9,17 @@ XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=
 XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * tails
-XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 ; 0.5 mA each, 2.5x the bias diode
-XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 0.4 mA each, 2x the bias diode, for a lower swing and a wider lock
+XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * colpitts capacitors, unit mim cells
-XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 ; c1 358 fF
-XC1N tn sn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16
-XC2P sp cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 ; 2 c2 538 fF, feedback c1/(c1+2c2) = 0.4
-XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24
+XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16 ; c1 358 fF
+XC1N tn sn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16
+XC2P sp cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24 ; 2 c2 538 fF, feedback c1/(c1+2c2) = 0.4
+XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24
 
-* fixed tank capacitor
-XCF tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=21 ; 2.40 GHz near code 12
-
-* wire estimates
-Cw_tp tp vss 5f
-Cw_tn tn vss 5f
-Cw_sp sp vss 3f
-Cw_sn sn vss 3f
-Cw_cm cm vss 5f
+* fixed tank capacitor, in two halves facing opposite ways so that tp and tn carry the same
+* bottom-plate load
+XCFP tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=9 mult=9 ; 2.40 GHz near code 16 with the drawn wiring
+XCFN tn tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=8 mult=8
 .ends brudiv_core
