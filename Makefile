@@ -7,7 +7,7 @@ CTRL_COSIM_VVP := build/rtl/brudiv_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 DIVIDER_RUN := build/signoff/brudiv.sim.divider/spec/divider/tt
 
-.PHONY: all clean test check divider blocks plots layout extract
+.PHONY: all clean test check divider blocks plots layout extract crossings
 
 all: $(CTRL_COSIM_VVP)
 
@@ -46,6 +46,10 @@ extract: $(LAYOUT_CELLS:%=build/pex/%.spice)
 build/pex/%.spice: build/gds/%.gds cells/%.spice brudiv/fingers.py
 	$(SIGNOFF) extract signoff/$*.toml
 	$(PYTHON) -m brudiv.fingers build/extracted/$*.spice $@
+
+# each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
+crossings: all extract
+	$(PYTHON) -m brudiv.crossings
 
 blocks: all
 	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt

@@ -12,7 +12,7 @@ brudiv start-up from enable, injection off
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
 
 .control
-save v(vdd) v(en) v(xdut.tp) v(xdut.tn)
+save v(vdd) v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
 tran 5p 100n 0 5p
 
 let half = v(vdd)[0] / 2
@@ -23,11 +23,18 @@ let reach = 0.9 * peak_final
 meas tran t_enable when v(en)=$&half rise=1
 meas tran t_reach when envelope=$&reach rise=1
 
+* the buffer's free-running output into the next divider
+let out = v(outp) - v(outn)
+meas tran out_high max out from=92n to=100n
+meas tran out_low min out from=92n to=100n
+
 let t90_ns = 1e9 * (t_reach - t_enable)
+let swing_mvpp = 1e3 * (out_high - out_low)
 let amplitude_mv = 1e3 * peak_final
 let final_drift_pct = 100 * (peak_final - peak_before) / peak_final
 print t90_ns
 print amplitude_mv
+print swing_mvpp
 print final_drift_pct
 
 * a final amplitude that still moves would understate t90, so the run is voided instead

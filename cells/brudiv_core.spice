@@ -9,8 +9,8 @@ XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=
 XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * tails
-XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 0.4 mA each, 2x the bias diode, for a lower swing and a wider lock
-XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=7 ad=8.12 as=9.28 pd=58.03 ps=66.32 ; 0.35 mA each, 1.75x the bias diode, for a lower swing and a wider lock
+XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=7 ad=8.12 as=9.28 pd=58.03 ps=66.32
 
 * colpitts capacitors, unit mim cells
 XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16 ; c1 358 fF
@@ -20,6 +20,6 @@ XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24
 
 * fixed tank capacitor, in two halves facing opposite ways so that tp and tn carry the same
 * bottom-plate load
-XCFP tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=9 mult=9 ; 2.40 GHz near code 16 with the drawn wiring
+XCFP tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=8 mult=8 ; 16 units, 2.40 GHz near code 16 at tt with the drawn wiring
 XCFN tn tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=8 mult=8
 .ends brudiv_core

@@ -7,12 +7,12 @@ import klayout.db as db
 MOS = {
     "mp": {"w": 120, "nf": 24, "l": 0.15},
     "mn": {"w": 80, "nf": 16, "l": 0.15},
-    "mt": {"w": 64, "nf": 8, "l": 0.5},
+    "mt": {"w": 56, "nf": 7, "l": 0.5},
 }
 MIM = {
     "c1": {"units": 16, "columns": 4},
     "c2": {"units": 24, "columns": 4},
-    "cfp": {"units": 9, "columns": 5},
+    "cfp": {"units": 8, "columns": 5},
     "cfn": {"units": 8, "columns": 5},
 }
 UNIT = 3.2
