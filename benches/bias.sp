@@ -1,4 +1,5 @@
 brudiv bias at enable: en and inj_en rise together, as a frame from the control logic sets them
+.include "../cells/leaves.spice"
 .include "../cells/brudiv.spice"
 .include "fixture.spice"
 .include "noise_source.spice"

@@ -1,4 +1,5 @@
 brudiv block runs: vg impedance and the injected differential current
+.include "../cells/leaves.spice"
 .include "../cells/brudiv.spice"
 .include "fixture.spice"
 

@@ -1,4 +1,5 @@
 brudiv start-up from enable, injection off
+.include "../cells/leaves.spice"
 .include "../cells/brudiv.spice"
 .include "fixture.spice"
 .include "noise_source.spice"

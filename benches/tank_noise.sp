@@ -1,4 +1,5 @@
 brudiv differential tank noise at the operating point
+.include "../cells/leaves.spice"
 .include "../cells/brudiv.spice"
 .include "fixture.spice"
 

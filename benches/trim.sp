@@ -1,4 +1,5 @@
 brudiv free-running frequency over every trim code, injection off
+.include "../cells/leaves.spice"
 .include "../cells/brudiv.spice"
 .include "fixture.spice"
 

@@ -12,7 +12,7 @@ XMIN2 nand en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 XMR0 iref iref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; unit of every l = 0.5 mirror
 XMR1 nmir iref vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* pmos mirror, 1:4 to the tail leg and to the injector leg
+* pmos mirror, 1:4 to the tail leg and 1:5 to the injector leg
 * The enable switches sit between vdd and the mirror sources, where they are fully on at every
 * corner, because a pmos |vt| of 1.1 V at slow cold left a switch on the drain side starved.
 * The diode leg has an always-on copy of one switch, so the mirror ratio keeps the same drop.
@@ -25,10 +25,10 @@ XMP2 vbn nmir nst vdd sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16 ad=18.56 as=20.8
 XMRV vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 1/2.5 of a core tail
 XMPN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails off with en low
 
-* injector reference, 200 uA so that the injector gate settles within 10 ns of en
+* injector reference, 250 uA so that the injector gate settles within 10 ns of en
 XMSI nsi injb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMP1 vbi nmir nsi vdd sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XMR2 vbi vbi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 ; 1/22 of the injector, same length, for 5 mA with its drain higher
+XMP1 vbi nmir nsi vdd sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.4
+XMR2 vbi vbi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5.3 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18 ; 1/22.6 of the injector, same length, for about 5.8 mA at tt
 XMPI vbi injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * colpitts gate bias, kept up while en is low so it needs no settling after en

@@ -133,3 +133,119 @@ step. Those runs read a lock range of about 1 % at slow from start-up that had
 not finished. The noise source now has no delay, and every pin edge of the
 command benches sits half a noise step off the trrandom grid, because an edge
 on a noise breakpoint stops ngspice with a time step too small.
+
+Injector starved at slow
+------------------------
+
+vbi reached the injector through two series nfet_01v8 switches. At slow the
+second switch's source rose until its body-affected threshold cut it off, so
+after en the injector gate stopped near 0.65 V against the reference's 0.96 V
+and the injector drew almost nothing. Every lock run at slow ran with it
+starved, which explains the first cut's 1.25 % lock range there, while the
+block runs, which start from an operating point, did not show it. The same
+window bench read 4.7600 GHz as locked at slow, -40 C and 1.62 V while the
+lockrange bench read 4.7607 GHz as not locked. Both runs sat at the edge of
+a lock that the starved injector had narrowed to 1.25 %, where the cycle-to-
+cycle phase steps lie near the 2 degree closure tolerance, so one record
+passed it and the other did not.
+
+The first mend moved the switches to the PMOS mirror's drain side. At slow,
+-40 C the pfet_01v8 threshold is about 1.1 V, so a switch whose source sits
+at 1.4 V is as weak as the nmos pass was, and the mirror leg gave 106 µA
+instead of 200 µA. The same corner also showed the mirror's own diode (8 µm)
+needing 1.35 V, which left the reference's nmos mirror in triode and the tail
+leg short by a fifth. The switches now sit between vdd and the mirror sources,
+where they are fully on, the diode leg has an always-on copy of one switch so
+that the ratio keeps the same drop, the diode is 32 µm, and the two legs are
+128 µm each. The injector's enable is one switch gated by the NAND of en and
+inj_en. The bias bench gives 181 to 209 µA in each leg from slow to fast, and
+the injector gate within 95 % of its final value 9.4 ns after en at slow
+(schematic).
+
+Trim ratio across the capacitance corners
+-----------------------------------------
+
+The trim ratio r (the least significant step over the tank capacitance at
+code 0) must lie between 0.0122 and 0.0140 at every corner for the step and
+range rows to hold together. A MIM unit moves +18 % and -16 % at the high and
+low capacitance corners, but the device and wire capacitance on tp and tn does
+not follow it. Small-signal runs put the first cut's ratio at 1.076 and 0.945
+times typical at slow and fast; the free-running runs put it at 1.051 and
+0.876, because at fast the pair swings into triode at its peaks and its
+capacitance grows. The three attempts, each from free-running runs at codes 0
+and 31:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - r at tt, slow, fast
+     - Step at code 0 at slow, range at fast
+   * - 1
+     - first cut: 120 µm pair, a 41 kilohm resistor on every switch node
+       (schematic)
+     - 0.01289, 0.01355, 0.01129
+     - 0.67 %, 7.5 %
+   * - 2
+     - 60 µm pair, switch-node parts scaled with the bit (schematic; the
+       drawn core and bank then added about 55 fF of wiring to the tank and
+       moved r to 0.01210, 0.01274, 0.01097)
+     - 0.01340, 0.01399, 0.01231
+     - 0.69 %, 8.1 % (schematic); 0.63 %, 7.3 % (extracted)
+   * - 3
+     - 120 µm pair again for the lock range, 0.35 mA tails, fixed capacitor
+       16 units in two halves, both blocks drawn with less wiring
+       (extracted)
+     - 0.01439, 0.01517, 0.01284
+     - 0.75 %, 8.35 %
+
+The ratio's spread from slow to fast is 1.16 to 1.18 after extraction in every
+attempt, against the 1.147 that both rows allow together. The range row is
+kept, and the step row stays open with its best figure. A smaller spread needs
+a tank whose non-MIM capacitance is well under 100 fF, which the 120 µm pair
+alone exceeds, and the pair cannot shrink without losing lock range.
+
+Drawn trim bank not binary
+--------------------------
+
+The first drawing of the bank gave steps from 8.66 to 12.94 fF at typical in
+the bank bench, against 9.40 to 10.23 fF in the schematic, so the 15-to-16
+carry was 1.37 times the first step. Each switch node carried a wire, a via
+stack and a resistor head of fixed size, and the x and y contact strips of
+each switch ran side by side. The redraw splits each switch's strips to its
+own side, mirrors x and y, and lays a tp or tn plate under the switch-node
+wiring so that its fringe ends on the tank, which gave 9.60 to 12.06 fF
+(1.26). The rest is fixed load on the small bits (about 2.5 fF a node on bit
+0 against 0.64 fF a unit on bit 4), which needs a bank drawn as identical
+per-unit tiles.
+
+Extracted netlists simulate slowly
+----------------------------------
+
+Magic writes each finger as its own transistor, so the extracted core and
+bank held 76 and about 150 BSIM4 instances where the schematic has 6 and 35,
+and a free-running run took 39 s against 11 s. The project's own extraction
+(``make extract``) takes Magic's netlist from ``signoff extract`` and joins
+each transistor's fingers into one multi-finger device, keeping every
+capacitor, which brings the run to 17 s. signoff checks that netlist against
+the schematic and against Magic's capacitance before it is simulated.
+
+Lock range fell with the narrower pair
+--------------------------------------
+
+With the 60 µm pair of attempt 2 above, the lock range at typical fell to
+4.67 % (extracted) and 4.53 % (schematic), against 5 %. Lower tails helped
+little (4.72 % at 0.4 mA), and neither a higher injector load nor a larger
+gate resistor changed it. The 120 µm pair brought it back to 5.61 % at 0.4 mA
+and 5.57 % at 0.35 mA (schematic lockrange bench at typical), so the pair's
+own gm, modulated by the second harmonic that the injection puts on tp and
+tn, carries a large share of the injection.
+
+Replica devices in the power figure
+-----------------------------------
+
+The divider bench reads the Colpitts margin and the pair's threshold from lone
+copies of the devices, biased after the transient. The pair's copy first took
+its source from the divider's supply and added about 2 mA to the power
+figure. It now has its own source.
