@@ -122,10 +122,10 @@ Second review
      - The window and lock-range rows bind the extracted divider, but the
        benches simulate the hand-written core and trim.
      - high
-     - Once drawn, the window and lockrange benches must simulate the
-       extracted brudiv_core and brudiv_trim and fail when either netlist is
-       missing. Until then both rows stay in ``signoff/pending``.
-     - not built yet (no layout)
+     - Both blocks are drawn, and ``signoff/brudiv.toml`` names their
+       layouts and extracted netlists, so every row of the divider simulates
+       them. A missing or mismatched netlist stops the run.
+     - every bench of ``signoff/brudiv.toml``; ``make extract``
    * - S3
      - Lock range is never searched at slow process and 125 C, where the
        injector's transconductance is lowest.
@@ -133,3 +133,104 @@ Second review
      - At the slow process corner the lockrange bench also searches at 125 C
        and 1.62 V with the same 27 C code, and reports the smaller range.
      - ``lockrange`` bench at slow
+
+Third review
+------------
+
+The second revision of the plan was read again with the first cut's measured
+figures beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Only part of the tank capacitance is MIM, so the trim ratio follows
+       the capacitance corner (0.0138 at slow, 0.0115 at fast against 0.0131)
+       and the step and range rows cannot both hold.
+     - high
+     - Switch-node parts scaled with the bit, the tank's non-MIM capacitance
+       cut in the layouts, the ratio measured at slow and fast. After three
+       attempts the ratio still spreads by 1.16 to 1.18 from slow to fast,
+       against 1.147, so the range row is kept and the step row stays open
+       (``doc/failures.rst``).
+     - ``trim`` rows at tt, slow and fast
+   * - T2
+     - A cross-coupled device at peak current has Vsd − Vdsat = |Vt| − 2A, so
+       the 50 mV rule cannot bind the pair.
+     - high
+     - The rule binds the Colpitts pair at its conduction peak. The divider
+       bench prints that margin and the pair's |Vt| − 2A from lone copies of
+       the devices biased at the core's own peak voltages.
+     - ``divider`` bench at every corner (``colpitts_margin_v``,
+       ``pair_vt_minus_2a_v``)
+   * - T3
+     - The lock-range form I_eff·ωL/V_diff predicts 2.2 % where the
+       transistors lock over 5.8 %.
+     - high
+     - The form is not relied on here. The lockrange bench fits its own
+       Adler curve to three locked points, and the model is later work.
+     - ``signoff/pending`` (model)
+   * - T4
+     - Once the trim has its layout key, a schematic patch of bit 4 reaches
+       no simulation.
+     - medium
+     - The fault patches the schematic and the layout script alike and is
+       aimed at ``bank_monotonic`` of the drawn bank.
+     - ``[[fault]]`` of ``signoff/brudiv_trim.toml``
+   * - T5
+     - One locked phase cannot give the lock edges, so the first cut's search
+       ended on an unbracketed edge.
+     - medium
+     - The bench measures the free-running frequency, locks at three inputs
+       0.4 % apart, fits the path phase and half range, then brackets each
+       edge to 0.1 % in at most seven runs. An edge left unbracketed is
+       printed as a bound.
+     - ``lockrange`` bench at every corner; ``tests/test_benches.py``
+
+Found in the first cut's runs
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Two series nfet_01v8 switches cut the injector's bias off at slow, so
+       every lock run there ran with the injector starved.
+     - high
+     - The enable switches sit between vdd and the PMOS mirror sources, with
+       an always-on copy in the diode leg. The lock benches print the
+       injector's current.
+     - ``bias_at_enable`` row (bias bench) at every corner; crossings;
+       ``injector_ma`` of the divider, window and lockrange benches
+   * - B2
+     - The ss process picked code 1 before any layout capacitance was added.
+     - high
+     - The fixed capacitor was set with the extracted wiring counted.
+     - the code printed by every bench at every corner
+   * - B3
+     - The window and lockrange benches disagreed at slow, -40 C and
+       1.62 V.
+     - medium
+     - The cause was B1 (``doc/failures.rst``). With the bias mended, both
+       benches read that point well inside the lock range.
+     - ``window`` and ``lockrange`` benches at slow
+   * - B4
+     - The sign-off run took 261 CPU-minutes, more than CI's two hours on 2
+       cores.
+     - high
+     - A 5 ps step, tank noise for the first 60 ns only, static pins through
+       a source resistance, shorter procedure slots, the Adler-fitted edge
+       search, and extracted netlists with their fingers joined.
+     - the CPU table of the README
