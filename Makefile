@@ -25,7 +25,7 @@ check: test extract
 		$(SIGNOFF) run $$config || exit $$?; \
 	done
 
-divider: all
+divider: all extract
 	$(SIGNOFF) sim signoff/brudiv.toml divider --corner tt
 	grep "GHz" $(DIVIDER_RUN)/command.log
 	cp $(DIVIDER_RUN)/lissajous.png build/divider_lissajous.png
@@ -51,7 +51,7 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice brudiv/fingers.py
 crossings: all extract
 	$(PYTHON) -m brudiv.crossings
 
-blocks: all
+blocks: all extract
 	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt
 
 # datasheet curves, drawn from the records of the last signoff run, and the two layouts

@@ -3,7 +3,7 @@ Crossed corners
 
 Each block's shortest bench was run once at the crossings of process, supply,
 temperature and passives that the specification's ranges allow, beyond the three
-sign-off corners, by ``make crossings`` on 2026-12-20 at commit ac68804.
+sign-off corners, by ``make crossings`` on 2026-12-20 at commit 06d7341.
 The drawn core and trim bank are simulated as extracted, the other blocks as schematics.
 This file is written by ``python3 -m brudiv.crossings``.
 
@@ -49,25 +49,25 @@ bank (brudiv_trim)
      - code0_ff
      - code31_ff
    * - slow_hot
-     - failed: SIGNOFF ERROR: there is no bench bank; there are: divider, window, lockrange, trim, startup, bias, blocks, tank_noise
-     - 
-     - 
+     - 11.305
+     - 90.043
+     - 456.21
    * - fast_hot_low_supply
-     - failed: SIGNOFF ERROR: there is no bench bank; there are: divider, window, lockrange, trim, startup, bias, blocks, tank_noise
-     - 
-     - 
+     - 8.0232
+     - 81.06
+     - 339.08
    * - fast_cold_high_supply
-     - failed: SIGNOFF ERROR: there is no bench bank; there are: divider, window, lockrange, trim, startup, bias, blocks, tank_noise
-     - 
-     - 
+     - 8.0772
+     - 79.783
+     - 339.28
    * - slow_low_passives
-     - failed: SIGNOFF ERROR: there is no bench bank; there are: divider, window, lockrange, trim, startup, bias, blocks, tank_noise
-     - 
-     - 
+     - 7.8483
+     - 85.121
+     - 339.19
    * - fast_high_passives
-     - failed: SIGNOFF ERROR: there is no bench bank; there are: divider, window, lockrange, trim, startup, bias, blocks, tank_noise
-     - 
-     - 
+     - 11.598
+     - 83.861
+     - 456.79
 
 bias (brudiv_bias, brudiv_inj)
 ------------------------------

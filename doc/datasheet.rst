@@ -53,26 +53,30 @@ Blocks
 
    * - Block
      - Contents
-   * - brudiv_core
-     - PMOS cross-coupled pair (120 µm each), NMOS common-gate Colpitts pair,
-       C1 = 16 units and 2·C2 = 24 units per side, a 22-unit fixed tank
-       capacitor, and a 0.5 mA tail on each source
-   * - brudiv_trim
+   * - brudiv_core (drawn)
+     - PMOS cross-coupled pair (120 µm each, each in its own n-well), NMOS
+       common-gate Colpitts pair (80 µm each), C1 = 16 units and 2·C2 =
+       24 units per side, a 16-unit fixed tank capacitor in two halves facing
+       opposite ways, and a 0.35 mA tail on each source
+   * - brudiv_trim (drawn)
      - five binary-weighted bits of 2^k MIM units on each side with an
-       nfet_01v8 switch of 6 µm per unit; the switch nodes sit at vdd through
-       41 kilohm when the bit is off and are pulled down when it turns on
+       nfet_01v8 switch of 6 µm per unit; an off bit's switch nodes sit at vdd
+       through a high-poly resistor whose area grows with the bit, and a
+       pull-down that also grows with the bit discharges them when it turns on
    * - brudiv_ind
      - lumped 5 nH with 7.5 ohm series loss (Q 10 at 2.4 GHz), outside the
        drawn core
    * - brudiv_inj
-     - nfet_01v8 common-source stage, gate AC-coupled through 0.9 pF and biased
-       through 18 kilohm from vbi, high-poly load from vdd to cm
+     - nfet_01v8 common-source stage of about 6 mA, gate AC-coupled through
+       0.9 pF and biased through 1 kilohm from vbi, 120 ohm high-poly load from
+       vdd to cm
    * - brudiv_bias
-     - reference diode on iref, PMOS mirror to a 200 µA tail diode (vbn) and to
-       the injector reference (vbi), and the Colpitts gate bias vg with 2.1 pF
-       of MIM, which stays biased while en is low
+     - reference diode on iref, a PMOS mirror to a 200 µA tail diode (vbn) and
+       a 250 µA injector reference (vbi) with the enable switches between vdd
+       and the mirror sources, and the Colpitts gate bias vg with 2.1 pF of
+       MIM, which stays biased while en is low
    * - brudiv_buf
-     - CML pair AC-coupled from the tank and biased from vg, 1.5 mA tail and
+     - CML pair AC-coupled from the tank and biased from vg, 1.0 mA tail and
        high-poly loads
 
 Every tank capacitor is an array of one 3.2 µm by 3.2 µm cap_mim_m3_1 unit
@@ -93,15 +97,17 @@ Lock is judged by the Lissajous criterion (``python3 -m brudiv.lissajous``).
 After 100 ns of settling, the output's phase against half the input's phase is
 taken at each of 200 output cycles. The divider is locked when the frequency
 ratio is 2, every cycle repeats the one before within 2 degrees of phase and
-2 % of amplitude, and the peak-to-peak phase wander divided by 200 is below
-0.2 degree per output cycle.
+2 % of amplitude, the phase and the amplitude stay within 1 degree and 1.5 %
+peak to peak of straight lines fitted over the 200 cycles, and the
+peak-to-peak phase wander divided by 200 is below 0.2 degree per output
+cycle.
 
 Figures
 -------
 
-Every figure below is from the schematic (no block is drawn yet), taken from
-the ``signoff run`` of commit 9d40378 inside ``.ci/run`` unless stated
-otherwise. The README holds the full table of rows.
+Every figure below comes from the ``.ci/run`` on a fresh clone of commit
+06d7341, whose rows simulate the extracted core and trim bank with the other
+blocks as schematics. The README holds the full table of rows.
 
 .. list-table::
    :header-rows: 1
@@ -111,53 +117,71 @@ otherwise. The README holds the full table of rows.
      - slow
      - fast
    * - trim code chosen by the procedure
-     - 13
-     - 1
-     - 27
+     - 16
+     - 6
+     - 29
    * - worst lock drift at 4.788, 4.800 and 4.812 GHz (deg/cycle)
-     - 0.0030
-     - 0.027
-     - 0.0011
+     - 0.00009
+     - 0.00104
+     - 0.00007
    * - buffer output (mVpp differential)
-     - 866
-     - 896
-     - 828
+     - 914.9
+     - 895.7
+     - 886.7
    * - supply power locked at 4.800 GHz (mW)
-     - 15.06
-     - 4.61
-     - 20.18
+     - 15.05
+     - 12.03
+     - 19.35
+   * - injector current locked at 4.800 GHz (mA)
+     - 6.18
+     - 5.44
+     - 7.40
+   * - bias within 95 % after en (ns, bias bench)
+     - 8.0
+     - 9.4
+     - 6.8
    * - tank DC and trough (V)
-     - 1.21 and 0.67
-     - 0.82 and 0.40
-     - 1.51 and 1.00
-   * - Colpitts source DC and peak (V)
-     - 0.56 and 0.77
-     - 0.37 and 0.51
-     - 0.63 and 0.84
+     - 1.17 and 0.76
+     - 0.84 and 0.42
+     - 1.53 and 1.16
+   * - Colpitts source DC and trough (V)
+     - 0.54 and 0.27
+     - 0.45 and 0.17
+     - 0.63 and 0.39
+   * - Colpitts Vds − Vdsat at its conduction peak (V)
+     - 0.35
+     - 0.12
+     - 0.61
+   * - pair |Vt| − 2A (V)
+     - 0.07
+     - 0.29
+     - −0.17
    * - free-running frequency at codes 0 and 31 (GHz)
-     - 2.588 and 2.183
-     - 2.418 and 2.024
-     - 2.737 and 2.351
+     - 2.665 and 2.216
+     - 2.508 and 2.068
+     - 2.808 and 2.374
    * - trim ratio from codes 0 and 31
-     - 0.0131
-     - 0.0138
-     - 0.0115
+     - 0.0144
+     - 0.0152
+     - 0.0129
    * - largest trim step (%)
-     - 0.680
-     - 0.718
-     - 0.559
+     - 0.764
+     - 0.820
+     - 0.652
    * - trim range each way (%)
-     - 8.49
-     - 8.86
-     - 7.59
+     - 9.20
+     - 9.61
+     - 8.38
    * - lock range (%)
-     - 5.82
-     - 1.25 at -40 C, 3.03 at 125 C
-     - 4.44
+     - 5.54
+     - 7.12 at -40 C, 4.99 at 125 C and 1.62 V
+     - 3.82
 
 The slow and fast corners of the power row are shown for reference only. The
 power limit applies at typical. The trim ratio is ((f0/f31)^2 - 1)/31 with f0
-and f31 the free-running frequencies at codes 0 and 31.
+and f31 the free-running frequencies at codes 0 and 31. At fast the pair
+enters triode at the tank's peaks (|Vt| − 2A below zero), which limits the
+swing there.
 
 .. figure:: divider_lissajous.png
 
@@ -169,4 +193,16 @@ and f31 the free-running frequencies at codes 0 and 31.
    Free-running frequency against trim code at the three corners (trim bench).
 
 Both plots are drawn by ``make plots`` from the records of the last signoff run.
+
+.. figure:: brudiv_core.png
+
+   brudiv_core as drawn by ``layout/brudiv_core.py`` (59 µm by 43 µm): the
+   PMOS pair at the bottom, the split fixed capacitor in the middle, the
+   Colpitts pair and tails above it, the C1 and 2·C2 arrays on both sides.
+
+.. figure:: brudiv_trim.png
+
+   brudiv_trim as drawn by ``layout/brudiv_trim.py``: one bit a row, bit 4 at
+   the top, the tp and tn arrays mirrored about the switch column, and the
+   bias resistors at the sides.
 

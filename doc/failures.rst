@@ -198,7 +198,8 @@ and 31:
        16 units in two halves, both blocks drawn with less wiring
        (extracted)
      - 0.01439, 0.01517, 0.01284
-     - 0.75 %, 8.35 %
+     - 0.75 % (0.82 % at the worst code in the trim bench), 8.38 % (trim
+       bench)
 
 The ratio's spread from slow to fast is 1.16 to 1.18 after extraction in every
 attempt, against the 1.147 that both rows allow together. The range row is
@@ -249,3 +250,19 @@ The divider bench reads the Colpitts margin and the pair's threshold from lone
 copies of the devices, biased after the transient. The pair's copy first took
 its source from the divider's supply and added about 2 mA to the power
 figure. It now has its own source.
+
+Slow start-up when hot
+----------------------
+
+The crossed corners (``make crossings``, ``doc/crossings.rst``) show the
+free-running start-up at ss, 125 C and 1.62 V taking 74.5 ns to 90 % of a
+279 mV tank amplitude, and at ff, 125 C and 1.98 V with high-resistance,
+high-capacitance passives still growing at 100 ns. The 0.35 mA tails leave
+little excess gain once the devices' transconductance per current falls at
+125 C. The start-up row of the specification is set at slow and -40 C, where
+16 mismatch samples start within 26.6 to 34.1 ns, and the lock runs at 125 C
+lock within their 100 ns of settling because the injection seeds the
+oscillation. More tail current would shorten the hot start-up but narrows the
+lock range at typical (4.72 % at 0.4 mA against 5.57 % at 0.35 mA in the
+schematic runs above), so the case is listed in ``signoff/pending`` and not
+mended.
