@@ -156,15 +156,11 @@ def procedure(point, temp=None, vdd=None):
     stop = PROCEDURE_SWITCH + PROCEDURE_SETTLE + PROCEDURE_WINDOW
     params = pin_params(first, 0) | {"t_switch": PROCEDURE_SWITCH, "bit4_late": code_bits(second)["bit4"]}
     lines = deck(point, "brudiv trim procedure", ["pins.spice", "procedure_code.spice"], params, temp, vdd)
-    lines += control([("procedure.txt", stop, {})], [("inj", "v(inj)"), ("tank", "v(xdut.tp)-v(xdut.tn)")])
+    lines += control([("procedure.txt", stop, {})], TANK_VECTORS)
     text = simulate(point, "procedure", lines)
 
     time, _, tank = lissajous.read_record(point.folder / "procedure.txt", "inj", "tank")
-    frequencies = []
-    for end in (PROCEDURE_SWITCH, stop):
-        window = (end - PROCEDURE_WINDOW, end)
-        _settled_or_fail(time, tank, *window, "procedure")
-        frequencies.append(lissajous.frequency(time, tank, *window))
+    frequencies = [_settled_frequency(time, tank, end, PROCEDURE_WINDOW, "procedure") for end in (PROCEDURE_SWITCH, stop)]
     fit = trim.fit(*frequencies, codes=PROCEDURE_CODES)
     choice = trim.choose(fit)
     print(f"procedure_temp_c = {analysis_temperatures(text)[-1]:g}")
@@ -180,9 +176,11 @@ def _settled(time, signal, start, stop):
     return bool(min(swings[mids >= start]) >= 0.9 * swings[-1])
 
 
-def _settled_or_fail(time, signal, start, stop, what):
-    if not _settled(time, signal, start, stop):
-        raise BenchError(f"{what}: the tank had not reached 90 % of its amplitude by {start * 1e9:.1f} ns")
+def _settled_frequency(time, tank, end, width, what):
+    """Frequency over the window that ends at end, once the tank has settled there."""
+    if not _settled(time, tank, end - width, end):
+        raise BenchError(f"{what}: the tank had not reached 90 % of its amplitude by {(end - width) * 1e9:.1f} ns")
+    return lissajous.frequency(time, tank, end - width, end)
 
 
 # lock runs
@@ -223,6 +221,7 @@ def lock_stop(start, inputs, free_running):
 
 
 LOCK_VECTORS = [("inj", "v(inj)"), ("out", "v(outp)-v(outn)"), ("tank", "v(xdut.tp)-v(xdut.tn)")]
+TANK_VECTORS = [("inj", "v(inj)"), ("tank", "v(xdut.tp)-v(xdut.tn)")]
 
 
 def lock_measures(start, stop):
@@ -231,8 +230,9 @@ def lock_measures(start, stop):
             f"meas tran injector{{run}} avg {INJECTOR_ID} {window}"]
 
 
-def read_lock(point, record, f_in, start, stop, plot=False):
-    run = Run(f_in)
+def read_lock(point, record, f_in, start, stop, text, index, plot=False):
+    """The lock of one run from its record, with its supply and injector current from the log."""
+    run = Run(f_in, supply=-measured(text, "supply", index), injector=measured(text, "injector", index))
     try:
         time, inject, output = lissajous.read_record(record, "inj", "out")
         _, _, tank = lissajous.read_record(record, "inj", "tank")
@@ -265,9 +265,7 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
 
     results = []
     for index, f_in in enumerate(inputs):
-        run = read_lock(point, point.folder / f"{name}{index}.txt", f_in, T_EN, stop)
-        run.supply = -measured(text, "supply", index)
-        run.injector = measured(text, "injector", index)
+        run = read_lock(point, point.folder / f"{name}{index}.txt", f_in, T_EN, stop, text, index)
         report_run(name, run)
         results.append(run)
     return results
@@ -276,12 +274,10 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
 def free_running(point, code, temp=None, vdd=None):
     """Free-running frequency at the run's own temperature and supply, injection off."""
     lines = deck(point, "brudiv free running", ["pins.spice", "lock_code.spice"], pin_params(code, 0), temp, vdd)
-    lines += control([("free.txt", FREE_STOP, {})], [("inj", "v(inj)"), ("tank", "v(xdut.tp)-v(xdut.tn)")])
+    lines += control([("free.txt", FREE_STOP, {})], TANK_VECTORS)
     simulate(point, "free", lines)
     time, _, tank = lissajous.read_record(point.folder / "free.txt", "inj", "tank")
-    window = (FREE_STOP - FREE_WINDOW, FREE_STOP)
-    _settled_or_fail(time, tank, *window, "free running")
-    return lissajous.frequency(time, tank, *window)
+    return _settled_frequency(time, tank, FREE_STOP, FREE_WINDOW, "free running")
 
 
 # whole divider with its logic
@@ -357,9 +353,7 @@ def divider_run(point, code, f_in, free, headroom):
         measures += ["let half = v(vdd)[0] / 2"] + [line.replace("{window}", window) for line in HEADROOM]
     lines = deck(point, "brudiv divider with its logic", includes, frame_params(code) | {"fin": f_in})
     text = simulate(point, name, lines + control([(f"{name}.txt", stop, {})], LOCK_VECTORS, measures))
-    run = read_lock(point, point.folder / f"{name}.txt", f_in, start, stop, plot=headroom)
-    run.supply = -measured(text, "supply", 0)
-    run.injector = measured(text, "injector", 0)
+    run = read_lock(point, point.folder / f"{name}.txt", f_in, start, stop, text, 0, plot=headroom)
     report_run("divider", run)
     if headroom:
         for key in HEADROOM_FIGURES:
