@@ -7,7 +7,7 @@ CTRL_COSIM_VVP := build/rtl/brudiv_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 DIVIDER_RUN := build/signoff/brudiv.sim.divider/spec/divider/tt
 
-.PHONY: all clean test check divider blocks plots layout extract crossings
+.PHONY: all clean test check divider blocks plots layout extract crossings model-sweeps
 
 all: $(CTRL_COSIM_VVP)
 
@@ -50,6 +50,12 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice brudiv/fingers.py
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
 crossings: all extract
 	$(PYTHON) -m brudiv.crossings
+
+# the model's lock range against input amplitude and temperature, and its window margin at every
+# corner and crossing, outside CI; writes doc/model_sweeps.rst and doc/lockrange_amplitude.png
+# with the transistor lock ranges of the last signoff run beside the model
+model-sweeps: all extract
+	$(PYTHON) -m brudiv.modelsweep --jobs 6 --values build/signoff/brudiv/spec/values.csv
 
 blocks: all extract
 	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt

@@ -82,7 +82,7 @@ def code_bits(code):
     return {f"bit{bit}": code >> bit & 1 for bit in range(5)}
 
 
-def deck(point, title, includes, params, temp=None, vdd=None):
+def deck(point, title, includes, params, temp=None, vdd=None, rig=("noise_source.spice", "rig.spice")):
     """The plain bench files under benches/ with the corner's models and cells, and the run's parameters."""
     lines = [f"* {title} at {point.corner}",
              f'.include "{point.header}"',
@@ -93,7 +93,7 @@ def deck(point, title, includes, params, temp=None, vdd=None):
     if vdd is not None:
         lines.append(f".param vdd={vdd:g}")
     lines += [f'.include "{ROOT / "cells" / "brudiv.spice"}"']
-    lines += [f'.include "{BENCHES / name}"' for name in ("fixture.spice", "noise_source.spice", "rig.spice", *includes)]
+    lines += [f'.include "{BENCHES / name}"' for name in ("fixture.spice", *rig, *includes)]
     lines += [f".param {name}={value:.10g}" for name, value in params.items()]
     return lines
 
@@ -148,8 +148,8 @@ def pin_params(code, inj_on, fin=4.8e9):
 
 # production trim
 
-def procedure(point, temp=None, vdd=None):
-    """The production procedure: free-running frequency at codes 8 and 24, injection off, one transient."""
+def procedure_frequencies(point, temp=None, vdd=None):
+    """The production procedure's run: free-running frequency at codes 8 and 24, injection off, one transient."""
     first, second = PROCEDURE_CODES
     if code_bits(first) | {"bit4": 0} != code_bits(second) | {"bit4": 0}:
         raise BenchError(f"codes {first} and {second} must differ in d4 alone, the only pin the procedure steps")
@@ -161,11 +161,14 @@ def procedure(point, temp=None, vdd=None):
 
     time, _, tank = lissajous.read_record(point.folder / "procedure.txt", "inj", "tank")
     frequencies = [_settled_frequency(time, tank, end, PROCEDURE_WINDOW, "procedure") for end in (PROCEDURE_SWITCH, stop)]
-    fit = trim.fit(*frequencies, codes=PROCEDURE_CODES)
-    choice = trim.choose(fit)
     print(f"procedure_temp_c = {analysis_temperatures(text)[-1]:g}")
     print(f"procedure_f{first}_ghz = {frequencies[0] / 1e9:.6f}")
     print(f"procedure_f{second}_ghz = {frequencies[1] / 1e9:.6f}")
+    return frequencies
+
+
+def procedure(point, temp=None, vdd=None):
+    choice = trim.choose(trim.fit(*procedure_frequencies(point, temp, vdd), codes=PROCEDURE_CODES))
     if not choice.within_range:
         print(f"procedure: 2.40 GHz lies outside the trim range, code clamped to {choice.code}")
     return choice
@@ -271,13 +274,19 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
     return results
 
 
-def free_running(point, code, temp=None, vdd=None):
-    """Free-running frequency at the run's own temperature and supply, injection off."""
+def free_run(point, code, temp=None, vdd=None):
+    """Free-running frequency and differential peak swing at the run's own temperature and supply, injection off."""
     lines = deck(point, "brudiv free running", ["pins.spice", "lock_code.spice"], pin_params(code, 0), temp, vdd)
     lines += control([("free.txt", FREE_STOP, {})], TANK_VECTORS)
     simulate(point, "free", lines)
     time, _, tank = lissajous.read_record(point.folder / "free.txt", "inj", "tank")
-    return _settled_frequency(time, tank, FREE_STOP, FREE_WINDOW, "free running")
+    frequency = _settled_frequency(time, tank, FREE_STOP, FREE_WINDOW, "free running")
+    _, swings = lissajous.amplitudes(time, tank, FREE_STOP - FREE_WINDOW, FREE_STOP)
+    return frequency, float(swings.mean()) / 2
+
+
+def free_running(point, code, temp=None, vdd=None):
+    return free_run(point, code, temp, vdd)[0]
 
 
 # whole divider with its logic

@@ -81,8 +81,9 @@ First review
      - Adler's simple form differs from its full form by 20 % at the
        planned injection ratio.
      - medium
-     - The model uses the full form.
-     - model bench, not built yet
+     - The model uses the full form, with η the injected quadrature current
+       over the tank's loss current G·V_diff at the free-running swing.
+     - ``model`` bench at tt (``model_range``)
    * - R9
      - The sign-off run did not fit CI.
      - high
@@ -94,8 +95,10 @@ First review
      - The injector fault was aimed at a long bench that would fail on a clean
        copy while the lock range was short.
      - medium
-     - The injector fault is caught by the model's own check at tt.
-     - model bench and its fault, not built yet
+     - The injector fault is caught by the model's own check at tt
+       (``adler`` bench, a few block runs), whose bar of 4.7 % is 85 % of the
+       clean model's 5.58 %.
+     - ``model_lockrange`` row and its ``[[fault]]``
 
 Second review
 -------------
@@ -173,9 +176,14 @@ figures beside it.
      - The lock-range form I_eff·ωL/V_diff predicts 2.2 % where the
        transistors lock over 5.8 %.
      - high
-     - The form is not relied on here. The lockrange bench fits its own
-       Adler curve to three locked points, and the model is later work.
-     - ``signoff/pending`` (model)
+     - The factor was found at typical in the definitions of I_eff and
+       V_diff (``doc/failures.rst``). The injected current was read at one
+       injection phase (1.78 times short of its reach over the phase) and
+       the tank was held at 0.8 V where it swings 0.52 V (1.54). The model
+       holds the tank at its measured swing and turns the phase, with no
+       fitted factor.
+     - ``model`` bench at tt (``model_range``, ``model_code``); the injector
+       fault
    * - T4
      - Once the trim has its layout key, a schematic patch of bit 4 reaches
        no simulation.

@@ -266,3 +266,36 @@ oscillation. More tail current would shorten the hot start-up but narrows the
 lock range at typical (4.72 % at 0.4 mA against 5.57 % at 0.35 mA in the
 schematic runs above), so the case is listed in ``signoff/pending`` and not
 mended.
+
+Adler model three times short
+-----------------------------
+
+The first cut's held-tank run gave an injected current of 0.233 mA with the
+tank held at 0.8 V differential peak, and I_eff·ωL/V_diff then predicted a lock
+range of 2.2 % where the transistors locked over 5.8 % at typical. The factor
+was found in the definition of I_eff and V_diff, with the drawn core and trim
+extracted, at typical, code 16. The tank was held at a sine of 2.4 GHz and the
+injection phase was turned through eight steps of 45 degrees.
+
+- The injected current depends on the phase between the injection and the
+  oscillation. Its magnitude ran from 0.190 mA to 0.388 mA over the turn, and
+  the first cut had read it at one phase only. A divide-by-two adds the
+  injection by mixing with the core's switching, so the current holds a part
+  that turns with the injection phase (0.289 mA), a smaller part that turns
+  against it (0.050 mA) and a constant part. What sets the lock edges is the
+  quadrature current that the divider can reach at some phase, the first
+  harmonic of the quadrature part over the turn (0.339 mA), against 0.190 mA at
+  the one phase that was read. That is a factor of 1.78.
+- The tank was held at 0.8 V, while the free-running tank swings 0.52 V
+  differential peak at code 16. The injected current hardly follows the swing
+  (0.386 mA half peak to peak at 0.8 V, 0.328 mA at 0.52 V), so the lock range
+  falls almost as 1/V_diff. That is a factor of 1.54.
+- Adler's full form adds 1/sqrt(1 - η²), with η = 0.45 a factor of 1.12.
+
+The model now holds the tank at the swing measured in a free-running run at the
+same code, turns the injection phase, and takes η as that first harmonic over
+the tank's loss current G·V_diff, with G and Q from a small-signal run of the
+disabled divider (Q 9.06, G 1.42 mS at typical). No factor is fitted. The
+constant part of the quadrature current (0.041 mA, capacitive) also moves the
+lock range's centre down by about 0.3 %, which the model keeps as a centre
+shift of -η_pull/2Q.

@@ -1,0 +1,27 @@
+* divider with its tank held at a sine of 2.4 GHz, so that the injection's share of the tank
+* current can be read at a chosen phase between the injection and the oscillation
+xdut inj outp outn iref en inj_en d0 d1 d2 d3 d4 vdd 0 brudiv
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+iref vdd iref 50u
+vsrc src 0 sin(0 {amplitude} {fin})
+rsrc src inj 100
+xload outp outn vddb 0 next_divider
+
+* en rises through a kit buffer, as in the product, and the other pins hold one level
+ven en_drive 0 pwl(0 0 {t_en} 0 {t_en + edge} {vdd})
+xen en_drive en vddb 0 pin_driver
+vinj_en inj_en_level 0 {vdd}
+rinj_en inj_en_level inj_en {r_pin}
+vd0 d0_level 0 {vdd * bit0}
+rd0 d0_level d0 {r_pin}
+vd1 d1_level 0 {vdd * bit1}
+rd1 d1_level d1 {r_pin}
+vd2 d2_level 0 {vdd * bit2}
+rd2 d2_level d2 {r_pin}
+vd3 d3_level 0 {vdd * bit3}
+rd3 d3_level d3 {r_pin}
+vd4 d4_level 0 {vdd * bit4}
+rd4 d4_level d4 {r_pin}
+
+vhold xdut.tp xdut.tn sin(0 {tank} {fin / 2} 0 0 {theta})

@@ -1,0 +1,200 @@
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from datetime import date
+from pathlib import Path
+
+from brudiv import benches, lissajous, model
+from brudiv.benches import BenchError
+from brudiv.modelbench import block_runs, held_run, procedure, tank_run
+
+CONFIG = "crossings/brudiv.toml"
+AMPLITUDES_MVPP = (100, 200, 300, 400, 500, 600, 700, 800)
+TEMPERATURES = (-40, 0, 27, 85, 125)
+SIGNOFF_POINTS = [(temp, vdd) for temp in (-40, 125) for vdd in (1.62, 1.98)]
+PROCESS_CORNERS = ("tt", "slow", "fast")
+CROSSINGS = ("slow_hot", "fast_hot_low_supply", "fast_cold_high_supply", "slow_low_passives", "fast_high_passives")
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan)")
+
+
+def _label(value):
+    return f"m{-value:g}" if value < 0 else f"{value:g}"
+
+
+# benches, run through signoff sim on the crossings configuration
+
+def amplitude(point):
+    """Model lock range at the corner, with the input from 100 to 800 mVpp."""
+    setting = procedure(point)
+    print(f"code = {setting.code}")
+    tank = tank_run(point, setting.code)
+    free, swing = benches.free_run(point, setting.code)
+    for mvpp in AMPLITUDES_MVPP:
+        injection, _ = held_run(point, setting.code, free, swing, mvpp / 2000, name=f"held{mvpp}")
+        try:
+            print(f"range_pct_{mvpp} = {100 * model.lock_range(tank, injection):.3f}")
+        except model.ModelError as error:
+            print(f"{mvpp} mVpp: {error}")
+
+
+def temperature(point):
+    """Model lock range at the corner's process and supply, from -40 to 125 C, with the 27 C code."""
+    setting = procedure(point)
+    print(f"code = {setting.code}")
+    for temp in TEMPERATURES:
+        tank, free, injection, _ = block_runs(point, setting.code, temp=temp)
+        print(f"range_pct_{_label(temp)} = {100 * model.lock_range(tank, injection):.3f}")
+
+
+def margin(point):
+    """How far the window edges lie inside the model's lock range with the 27 C code."""
+    setting = procedure(point)
+    print(f"code = {setting.code}")
+    points = SIGNOFF_POINTS if point.corner in PROCESS_CORNERS else [(point.temp, point.vdd)]
+    for temp, vdd in points:
+        tank, free, injection, _ = block_runs(point, setting.code, temp=temp, vdd=vdd)
+        low, high = model.lock(free, tank, injection).margins_pct()
+        print(f"{temp:g} C, {vdd:g} V: free running at {free / 1e9:.5f} GHz, margins {low:.3f} % low and {high:.3f} % high")
+        print(f"margin_pct_{_label(temp)}_{vdd:g}".replace(".", "v") + f" = {min(low, high):.3f}")
+
+
+COMMANDS = {"amplitude": amplitude, "temperature": temperature, "margin": margin}
+
+
+# the make target: every bench at its corners, then the record
+
+def _sim(bench, corner, folder, signoff):
+    done = subprocess.run([signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)],
+                          capture_output=True, text=True)
+    first = (done.stdout.splitlines() or [""])[0]
+    prefix = f"{bench} {corner}:"
+    if done.returncode or not first.startswith(prefix):
+        reason = (done.stdout + done.stderr).strip().splitlines()
+        return None, reason[0] if reason else f"exit code {done.returncode}"
+    return {key: float(value) for key, value in FIGURE.findall(first[len(prefix):])}, ""
+
+
+def record(results, revision, output):
+    lines = ["Model sweeps", "============", "",
+             "The Adler model's lock range and window margin over input amplitude, temperature",
+             "and the crossed corners, with its parameters from block runs of the extracted core",
+             "and trim at each point and the code of the production procedure at 27 C and 1.8 V.",
+             f"This file is written by ``python3 -m brudiv.modelsweep`` (``make model-sweeps``),",
+             f"run on {date.today().isoformat()} at commit {revision}. The figures are the model's, not",
+             "transistor lock ranges.", ""]
+
+    def table(title, header, rows):
+        lines.extend([title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+                      *(("   * - " if index == 0 else "     - ") + cell for index, cell in enumerate(header))])
+        for row in rows:
+            lines.extend(("   * - " if index == 0 else "     - ") + cell for index, cell in enumerate(row))
+        lines.append("")
+
+    def cell(figures, key):
+        return "failed" if figures is None else (f"{figures[key]:.2f}" if key in figures else "no bound")
+
+    table("Lock range against input amplitude (%)", ["Corner", *(f"{mvpp} mVpp" for mvpp in AMPLITUDES_MVPP)],
+          [[corner, *(cell(results["amplitude", corner][0], f"range_pct_{mvpp}") for mvpp in AMPLITUDES_MVPP)]
+           for corner in PROCESS_CORNERS])
+    table("Lock range against temperature at 400 mVpp (%)", ["Corner", *(f"{temp} C" for temp in TEMPERATURES)],
+          [[corner, *(cell(results["temperature", corner][0], f"range_pct_{_label(temp)}") for temp in TEMPERATURES)]
+           for corner in PROCESS_CORNERS])
+    rows = []
+    for corner in PROCESS_CORNERS + CROSSINGS:
+        figures, failure = results["margin", corner]
+        if figures is None:
+            rows.append([corner, f"failed: {failure}"])
+            continue
+        rows.append([corner, ", ".join(f"{key[len('margin_pct_'):].replace('_', ' C, ').replace('v', '.').replace('m', '-')} V: {value:.2f}"
+                                        for key, value in figures.items() if key.startswith("margin_pct_"))])
+    table("Window margin, the smaller of the two edges (% of the edge)", ["Corner", "Temperature, supply: margin"], rows)
+    output.write_text("\n".join(lines) + "\n")
+
+
+def plot(results, transistors, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for corner in PROCESS_CORNERS:
+        figures = results["amplitude", corner][0] or {}
+        shown = [mvpp for mvpp in AMPLITUDES_MVPP if f"range_pct_{mvpp}" in figures]
+        line, = axes.plot(shown, [figures[f"range_pct_{mvpp}"] for mvpp in shown], marker=".", label=f"model, {corner}")
+        if corner in transistors:
+            axes.plot([400], [transistors[corner]], marker="o", linestyle="none", color=line.get_color(),
+                      markerfacecolor="none", label=f"transistors, {corner}")
+    axes.set_xlabel("input amplitude (mVpp)")
+    axes.set_ylabel("lock range (% of centre)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def transistor_ranges(values):
+    """The transistors' lock range at each sign-off corner from a signoff run's values."""
+    found = {}
+    with open(values, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") == "lockrange_worst":
+                found[row["where"]] = float(row["value"])
+    missing = [corner for corner in PROCESS_CORNERS if corner not in found]
+    if missing:
+        raise SystemExit(f"error: {values} has no lockrange_worst at {', '.join(missing)}")
+    return found
+
+
+def sweep(args):
+    transistors = transistor_ranges(args.values)
+    folder = Path(args.build)
+    saved = folder / "results.json"
+    if args.replot:
+        results = {tuple(key.split(" ")): (figures, failure) for key, (figures, failure) in json.loads(saved.read_text()).items()}
+        record(results, args.replot, Path(args.output))
+        plot(results, transistors, args.plot)
+        return 0
+    jobs = [("amplitude", corner) for corner in PROCESS_CORNERS] + [("temperature", corner) for corner in PROCESS_CORNERS]
+    jobs += [("margin", corner) for corner in PROCESS_CORNERS + CROSSINGS]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {job: pool.submit(_sim, *job, folder / f"{job[0]}_{job[1]}", args.signoff) for job in jobs}
+    results = {job: future.result() for job, future in futures.items()}
+    saved.write_text(json.dumps({" ".join(job): result for job, result in results.items()}, indent=1))
+    for (bench, corner), (figures, failure) in results.items():
+        print(f"{bench} {corner}: " + (" ".join(f"{key}={value:g}" for key, value in figures.items()) if figures else f"failed: {failure}"))
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+    record(results, revision, Path(args.output))
+    plot(results, transistors, args.plot)
+    return 1 if any(figures is None for figures, _ in results.values()) else 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 1 and argv[0] in COMMANDS:
+        try:
+            COMMANDS[argv[0]](benches.point_from_environment())
+        except (BenchError, lissajous.RecordError, ValueError) as error:
+            print(f"{argv[0]}: {error}", file=sys.stderr)
+            return 1
+        return 0
+    parser = argparse.ArgumentParser(prog="python3 -m brudiv.modelsweep",
+                                     description="Run the model's sweeps at every corner and write their record.")
+    parser.add_argument("--output", default="doc/model_sweeps.rst")
+    parser.add_argument("--plot", default="doc/lockrange_amplitude.png")
+    parser.add_argument("--build", default="build/model_sweeps")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--replot", metavar="REVISION",
+                        help="redraw the record and the plot from the saved results of the run at REVISION")
+    parser.add_argument("--values", type=Path, required=True,
+                        help="spec/values.csv of a signoff run, whose lockrange_worst rows go beside the model")
+    return sweep(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
