@@ -25,10 +25,30 @@ SOURCES = {
     "startup": "transistors, extracted core and trim",
     "bias": "transistors, schematic",
     "model": "model against extracted transistors",
-    "adler": "model against extracted transistors",
+    "adler": "model from block runs of the extracted core and trim",
     "rtl": "RTL in Icarus",
     "flow": "routed netlist",
 }
+
+
+# figures printed by the benches at each corner, beside the rows: (bench, log, figure, label)
+CORNERS = ("tt", "slow", "fast")
+FIGURES = [
+    ("divider", "command.log", "code", "trim code chosen by the production procedure"),
+    ("divider", "command.log", "power_mw", "supply power locked at 4.800 GHz (mW)"),
+    ("divider", "command.log", "injector_ma", "injector current while locked (mA)"),
+    ("divider", "command.log", "swing_mvpp", "buffer output (mVpp differential)"),
+    ("divider", "command.log", "tank_dc_v", "tank DC (V)"),
+    ("divider", "command.log", "tank_min_v", "tank trough (V)"),
+    ("divider", "command.log", "colpitts_margin_v", "Colpitts Vds - Vdsat at its conduction peak (V)"),
+    ("divider", "command.log", "pair_vt_minus_2a_v", "pair abs(Vt) - 2A (V)"),
+    ("lockrange", "command.log", "low_ghz", "lower lock edge (GHz)"),
+    ("lockrange", "command.log", "high_ghz", "upper lock edge (GHz)"),
+    ("trim", "post.log", "f_code0_ghz", "free-running frequency at code 0 (GHz)"),
+    ("trim", "post.log", "f_code31_ghz", "free-running frequency at code 31 (GHz)"),
+    ("trim", "post.log", "step_max_pct", "largest trim step (%)"),
+    ("trim", "post.log", "range_each_way_pct", "trim range each way (%)"),
+]
 
 
 class ResultsError(ValueError):
@@ -221,6 +241,41 @@ def restructured(cells, run):
     return "\n".join(lines) + "\n"
 
 
+# figures at each corner
+
+def read_figures(spec):
+    """The figures of FIGURES from each corner's log under a run's spec folder."""
+    found = {}
+    for bench, log, name, _ in FIGURES:
+        for corner in CORNERS:
+            path = Path(spec) / bench / corner / log
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
+            lines = [line for line in text.splitlines() if line.split("=")[0].strip() == name and "=" in line]
+            if len(lines) != 1:
+                raise ResultsError(f"{path}: {len(lines)} lines of {name}, not one")
+            value = lines[0].split("=", 1)[1].strip()
+            try:
+                if not math.isfinite(float(value)):
+                    raise ValueError
+            except ValueError:
+                raise ResultsError(f"{path}: {name} = {value!r} is not a finite number") from None
+            found[bench, name, corner] = value
+    return found
+
+
+def figures_restructured(found):
+    lines = ["", "Figures at each corner", "----------------------", "",
+             "Printed by the benches of the same run at each corner, with the extracted core and trim.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Figure", *(f"     - {corner}" for corner in CORNERS)]
+    for bench, _, name, label in FIGURES:
+        lines.append(f"   * - {_escape(label, '*`|_')}")
+        lines += [f"     - {found[bench, name, corner]}" for corner in CORNERS]
+    return "\n".join(lines) + "\n"
+
+
 # output
 
 def readme_text(path, table_text):
@@ -265,6 +320,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run, named as it will read in the generated text")
     parser.add_argument("--readme", help="Markdown file whose results markers enclose the table")
     parser.add_argument("--rst", help="reStructuredText file to write")
+    parser.add_argument("--figures", help="the run's spec folder, whose corner figures are added to the rst")
     parser.add_argument("--config", default=CONFIG, help=f"signoff configuration (default: {CONFIG.relative_to(ROOT)})")
     args = parser.parse_args(argv)
 
@@ -278,7 +334,8 @@ def main(argv=None):
         # everything is checked before the first file is replaced
         outputs = []
         if args.rst:
-            outputs.append((args.rst, restructured(cells, args.run)))
+            extra = figures_restructured(read_figures(args.figures)) if args.figures else ""
+            outputs.append((args.rst, restructured(cells, args.run) + extra))
         if args.readme:
             outputs.append((args.readme, readme_text(args.readme, table_text)))
         for path, text in outputs:

@@ -101,3 +101,26 @@ def test_unknown_bench(tmp_path, capsys):
     assert run(tmp_path, CASES / "results_values.csv", config=CASES / "results_bench.toml") == 2
     assert "row tank_q comes from the bench tank_noise" in capsys.readouterr().err
     assert unchanged(tmp_path)
+
+
+def _spec_folder(root, drop=None):
+    for bench, log, name, _ in results.FIGURES:
+        for index, corner in enumerate(results.CORNERS):
+            path = root / bench / corner / log
+            path.parent.mkdir(parents=True, exist_ok=True)
+            if (bench, name, corner) != drop:
+                with path.open("a") as stream:
+                    stream.write(f"{name} = {index + 1}.5\n")
+    return root
+
+
+def test_corner_figures_are_read_per_corner(tmp_path):
+    found = results.read_figures(_spec_folder(tmp_path))
+    assert found["divider", "code", "tt"] == "1.5"
+    assert found["trim", "step_max_pct", "fast"] == "3.5"
+    assert "3.5" in results.figures_restructured(found)
+
+
+def test_missing_corner_figure_fails(tmp_path):
+    with pytest.raises(results.ResultsError, match="power_mw"):
+        results.read_figures(_spec_folder(tmp_path, drop=("divider", "power_mw", "slow")))
