@@ -542,17 +542,22 @@ def lock_range(point, code, name, temp=None, vdd=None):
 COMMANDS = {"divider": divider, "window": window, "lockrange": lockrange}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in COMMANDS:
-        print(f"usage: python3 -m brudiv.benches {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+def run_command(commands, name, program):
+    """Run one bench function at the corner that signoff set; 1 when a simulation or record fails."""
+    if name not in commands:
+        print(f"usage: python3 -m {program} {{{'|'.join(commands)}}}", file=sys.stderr)
         return 2
     try:
-        COMMANDS[argv[0]](point_from_environment())
+        commands[name](point_from_environment())
     except (BenchError, lissajous.RecordError, ValueError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    return run_command(COMMANDS, argv[0] if len(argv) == 1 else "", "brudiv.benches")
 
 
 if __name__ == "__main__":

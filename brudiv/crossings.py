@@ -17,10 +17,10 @@ BENCHES = {
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan)")
 
 
-def run(bench, corner, signoff="signoff"):
+def run(bench, corner, signoff="signoff", config=CONFIG, out=None):
     """One bench at one crossing; returns its figures, or the first line of its failure."""
-    done = subprocess.run([signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                          capture_output=True, text=True)
+    command = [signoff, "sim", config, bench, "--corner", corner, "--samples", "0"]
+    done = subprocess.run(command + (["--out", str(out)] if out else []), capture_output=True, text=True)
     first = (done.stdout.splitlines() or [""])[0]
     prefix = f"{bench} {corner}:"
     if done.returncode or not first.startswith(prefix):

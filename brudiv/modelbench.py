@@ -176,15 +176,7 @@ COMMANDS = {"model": agreement, "adler": adler}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in COMMANDS:
-        print(f"usage: python3 -m brudiv.modelbench {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
-        return 2
-    try:
-        COMMANDS[argv[0]](benches.point_from_environment())
-    except (BenchError, lissajous.RecordError, ValueError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return benches.run_command(COMMANDS, argv[0] if len(argv) == 1 else "", "brudiv.modelbench")
 
 
 if __name__ == "__main__":

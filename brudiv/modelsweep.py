@@ -1,15 +1,13 @@
 import argparse
 import csv
 import json
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
-from brudiv import benches, lissajous, model
-from brudiv.benches import BenchError
+from brudiv import benches, crossings, model
 from brudiv.modelbench import block_runs, held_run, procedure, tank_run
 
 CONFIG = "crossings/brudiv.toml"
@@ -18,7 +16,6 @@ TEMPERATURES = (-40, 0, 27, 85, 125)
 SIGNOFF_POINTS = [(temp, vdd) for temp in (-40, 125) for vdd in (1.62, 1.98)]
 PROCESS_CORNERS = ("tt", "slow", "fast")
 CROSSINGS = ("slow_hot", "fast_hot_low_supply", "fast_cold_high_supply", "slow_low_passives", "fast_high_passives")
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan)")
 
 
 def _label(value):
@@ -68,14 +65,8 @@ COMMANDS = {"amplitude": amplitude, "temperature": temperature, "margin": margin
 # the make target: every bench at its corners, then the record
 
 def _sim(bench, corner, folder, signoff):
-    done = subprocess.run([signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)],
-                          capture_output=True, text=True)
-    first = (done.stdout.splitlines() or [""])[0]
-    prefix = f"{bench} {corner}:"
-    if done.returncode or not first.startswith(prefix):
-        reason = (done.stdout + done.stderr).strip().splitlines()
-        return None, reason[0] if reason else f"exit code {done.returncode}"
-    return {key: float(value) for key, value in FIGURE.findall(first[len(prefix):])}, ""
+    figures, failure = crossings.run(bench, corner, signoff, config=CONFIG, out=folder)
+    return ({key: float(value) for key, value in figures.items()} if figures is not None else None), failure
 
 
 def record(results, revision, output):
@@ -176,12 +167,7 @@ def sweep(args):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) == 1 and argv[0] in COMMANDS:
-        try:
-            COMMANDS[argv[0]](benches.point_from_environment())
-        except (BenchError, lissajous.RecordError, ValueError) as error:
-            print(f"{argv[0]}: {error}", file=sys.stderr)
-            return 1
-        return 0
+        return benches.run_command(COMMANDS, argv[0], "brudiv.modelsweep")
     parser = argparse.ArgumentParser(prog="python3 -m brudiv.modelsweep",
                                      description="Run the model's sweeps at every corner and write their record.")
     parser.add_argument("--output", default="doc/model_sweeps.rst")

@@ -142,12 +142,16 @@ def read_rows(config=CONFIG):
 
 # values
 
-def read_values(path, rows):
+def _read(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError as error:
         raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def read_values(path, rows):
+    path, text = _read(path)
 
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != HEADER:
@@ -248,11 +252,7 @@ def read_figures(spec):
     found = {}
     for bench, log, name, _ in FIGURES:
         for corner in CORNERS:
-            path = Path(spec) / bench / corner / log
-            try:
-                text = path.read_text()
-            except OSError as error:
-                raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
+            path, text = _read(Path(spec) / bench / corner / log)
             lines = [line for line in text.splitlines() if line.split("=")[0].strip() == name and "=" in line]
             if len(lines) != 1:
                 raise ResultsError(f"{path}: {len(lines)} lines of {name}, not one")
@@ -279,11 +279,7 @@ def figures_restructured(found):
 # output
 
 def readme_text(path, table_text):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
+    path, text = _read(path)
     lines = text.splitlines(keepends=True)
     stripped = [line.rstrip("\r\n") for line in lines]
     for marker in (BEGIN, END):
