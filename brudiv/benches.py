@@ -274,14 +274,14 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
     return results
 
 
-def free_run(point, code, temp=None, vdd=None):
+def free_run(point, code, temp=None, vdd=None, stop=FREE_STOP):
     """Free-running frequency and differential peak swing at the run's own temperature and supply, injection off."""
     lines = deck(point, "brudiv free running", ["pins.spice", "lock_code.spice"], pin_params(code, 0), temp, vdd)
-    lines += control([("free.txt", FREE_STOP, {})], TANK_VECTORS)
+    lines += control([("free.txt", stop, {})], TANK_VECTORS)
     simulate(point, "free", lines)
     time, _, tank = lissajous.read_record(point.folder / "free.txt", "inj", "tank")
-    frequency = _settled_frequency(time, tank, FREE_STOP, FREE_WINDOW, "free running")
-    _, swings = lissajous.amplitudes(time, tank, FREE_STOP - FREE_WINDOW, FREE_STOP)
+    frequency = _settled_frequency(time, tank, stop, FREE_WINDOW, "free running")
+    _, swings = lissajous.amplitudes(time, tank, stop - FREE_WINDOW, stop)
     return frequency, float(swings.mean()) / 2
 
 

@@ -82,9 +82,9 @@ def held_run(point, code, free_running, swing, amplitude=benches.INPUT_AMPLITUDE
     return model.Injection(swing, float(abs(first)), float(quadrature.mean())), injector
 
 
-def block_runs(point, code, amplitude=benches.INPUT_AMPLITUDE, temp=None, vdd=None):
+def block_runs(point, code, amplitude=benches.INPUT_AMPLITUDE, temp=None, vdd=None, free_stop=benches.FREE_STOP):
     tank = tank_run(point, code, temp, vdd)
-    free, swing = benches.free_run(point, code, temp, vdd)
+    free, swing = benches.free_run(point, code, temp, vdd, free_stop)
     injection, injector = held_run(point, code, free, swing, amplitude, temp, vdd)
     print(f"tank: resonance {tank.resonance / 1e9:.5f} GHz disabled, G {1e3 * tank.conductance:.4f} mS, Q {tank.q:.3f}")
     print(f"free running at {free / 1e9:.5f} GHz with {1e3 * swing:.1f} mV differential peak")

@@ -15,6 +15,8 @@ AMPLITUDES_MVPP = (100, 200, 300, 400, 500, 600, 700, 800)
 TEMPERATURES = (-40, 0, 27, 85, 125)
 SIGNOFF_POINTS = [(temp, vdd) for temp in (-40, 125) for vdd in (1.62, 1.98)]
 PROCESS_CORNERS = ("tt", "slow", "fast")
+# hot, the free-running start can take longer than the 60 ns of the sign-off benches
+FREE_STOP = 200e-9
 CROSSINGS = ("slow_hot", "fast_hot_low_supply", "fast_cold_high_supply", "slow_low_passives", "fast_high_passives")
 
 
@@ -29,7 +31,7 @@ def amplitude(point):
     setting = procedure(point)
     print(f"code = {setting.code}")
     tank = tank_run(point, setting.code)
-    free, swing = benches.free_run(point, setting.code)
+    free, swing = benches.free_run(point, setting.code, stop=FREE_STOP)
     for mvpp in AMPLITUDES_MVPP:
         injection, _ = held_run(point, setting.code, free, swing, mvpp / 2000, name=f"held{mvpp}")
         try:
@@ -43,7 +45,7 @@ def temperature(point):
     setting = procedure(point)
     print(f"code = {setting.code}")
     for temp in TEMPERATURES:
-        tank, free, injection, _ = block_runs(point, setting.code, temp=temp)
+        tank, free, injection, _ = block_runs(point, setting.code, temp=temp, free_stop=FREE_STOP)
         print(f"range_pct_{_label(temp)} = {100 * model.lock_range(tank, injection):.3f}")
 
 
@@ -53,7 +55,7 @@ def margin(point):
     print(f"code = {setting.code}")
     points = SIGNOFF_POINTS if point.corner in PROCESS_CORNERS else [(point.temp, point.vdd)]
     for temp, vdd in points:
-        tank, free, injection, _ = block_runs(point, setting.code, temp=temp, vdd=vdd)
+        tank, free, injection, _ = block_runs(point, setting.code, temp=temp, vdd=vdd, free_stop=FREE_STOP)
         low, high = model.lock(free, tank, injection).margins_pct()
         print(f"{temp:g} C, {vdd:g} V: free running at {free / 1e9:.5f} GHz, margins {low:.3f} % low and {high:.3f} % high")
         print(f"margin_pct_{_label(temp)}_{vdd:g}".replace(".", "v") + f" = {min(low, high):.3f}")
