@@ -53,9 +53,9 @@ crossings: all extract
 
 # the model's lock range against input amplitude and temperature, and its window margin at every
 # corner and crossing, outside CI; writes doc/model_sweeps.rst and doc/lockrange_amplitude.png
-# with the transistor lock ranges of the last signoff run beside the model
+# with the transistor lock ranges of the last signoff run beside the model, after make check
 model-sweeps: all extract
-	$(PYTHON) -m brudiv.modelsweep --jobs 6 --values build/signoff/brudiv/spec/values.csv
+	$(PYTHON) -m brudiv.modelsweep --jobs 6 --runs $(SPEC_RUN)
 
 blocks: all extract
 	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt

@@ -1,6 +1,6 @@
 import argparse
-import csv
 import json
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -96,15 +96,13 @@ def record(results, revision, output):
     table("Lock range against temperature at 400 mVpp (%)", ["Corner", *(f"{temp} C" for temp in TEMPERATURES)],
           [[corner, *(cell(results["temperature", corner][0], f"range_pct_{_label(temp)}") for temp in TEMPERATURES)]
            for corner in PROCESS_CORNERS])
-    rows = []
-    for corner in PROCESS_CORNERS + CROSSINGS:
-        figures, failure = results["margin", corner]
-        if figures is None:
-            rows.append([corner, f"failed: {failure}"])
-            continue
-        rows.append([corner, ", ".join(f"{key[len('margin_pct_'):].replace('_', ' C, ').replace('v', '.').replace('m', '-')} V: {value:.2f}"
-                                        for key, value in figures.items() if key.startswith("margin_pct_"))])
-    table("Window margin, the smaller of the two edges (% of the edge)", ["Corner", "Temperature, supply: margin"], rows)
+    points = [f"margin_pct_{_label(temp)}_{vdd:g}".replace(".", "v") for temp, vdd in SIGNOFF_POINTS]
+    table("Window margin, the nearer of the two edges (% of the edge)",
+          ["Corner", *(f"{temp} C, {vdd} V" for temp, vdd in SIGNOFF_POINTS)],
+          [[corner, *("failed" if results["margin", corner][0] is None else
+                      (f"{results['margin', corner][0][key]:.2f}" if key in results["margin", corner][0] else "")
+                      for key in points)]
+           for corner in PROCESS_CORNERS + CROSSINGS])
     output.write_text("\n".join(lines) + "\n")
 
 
@@ -121,7 +119,7 @@ def plot(results, transistors, path):
         line, = axes.plot(shown, [figures[f"range_pct_{mvpp}"] for mvpp in shown], marker=".", label=f"model, {corner}")
         if corner in transistors:
             axes.plot([400], [transistors[corner]], marker="o", linestyle="none", color=line.get_color(),
-                      markerfacecolor="none", label=f"transistors, {corner}")
+                      markerfacecolor="none", label=f"transistors, {corner} ({transistors[corner]:.2f} %)")
     axes.set_xlabel("input amplitude (mVpp)")
     axes.set_ylabel("lock range (% of centre)")
     axes.legend(fontsize=7)
@@ -130,21 +128,28 @@ def plot(results, transistors, path):
     plt.close(figure)
 
 
-def transistor_ranges(values):
-    """The transistors' lock range at each sign-off corner from a signoff run's values."""
+EDGE = re.compile(r"^lockrange: (?:(low|high) edge between (\S+) and|the (low|high) edge was not bracketed, it lies beyond (\S+) GHz)", re.M)
+
+
+def transistor_ranges(spec):
+    """The transistors' lock range at each sign-off corner's own temperature and supply, from the lockrange
+    logs of a signoff run (at slow the search at -40 C, not the one at 125 C)."""
     found = {}
-    with open(values, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row.get("row") == "lockrange_worst":
-                found[row["where"]] = float(row["value"])
-    missing = [corner for corner in PROCESS_CORNERS if corner not in found]
-    if missing:
-        raise SystemExit(f"error: {values} has no lockrange_worst at {', '.join(missing)}")
+    for corner in PROCESS_CORNERS:
+        path = Path(spec) / "lockrange" / corner / "command.log"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise SystemExit(f"error: {path}: {error.strerror}")
+        edges = {(match[0] or match[2]): float(match[1] or match[3]) for match in EDGE.findall(text)}
+        if set(edges) != {"low", "high"}:
+            raise SystemExit(f"error: {path} does not give both lock edges of the search at the corner")
+        found[corner] = 100 * (edges["high"] - edges["low"]) / ((edges["high"] + edges["low"]) / 2)
     return found
 
 
 def sweep(args):
-    transistors = transistor_ranges(args.values)
+    transistors = transistor_ranges(args.runs)
     folder = Path(args.build)
     saved = folder / "results.json"
     if args.replot:
@@ -179,8 +184,8 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--replot", metavar="REVISION",
                         help="redraw the record and the plot from the saved results of the run at REVISION")
-    parser.add_argument("--values", type=Path, required=True,
-                        help="spec/values.csv of a signoff run, whose lockrange_worst rows go beside the model")
+    parser.add_argument("--runs", type=Path, required=True,
+                        help="spec folder of a signoff run, whose transistor lock ranges go beside the model")
     return sweep(parser.parse_args(argv))
 
 
