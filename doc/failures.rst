@@ -299,3 +299,38 @@ disabled divider (Q 9.06, G 1.42 mS at typical). No factor is fitted. The
 constant part of the quadrature current (0.041 mA, capacitive) also moves the
 lock range's centre down by about 0.3 %, which the model keeps as a centre
 shift of -η_pull/2Q.
+
+Hot start-up, three attempts
+----------------------------
+
+Three variants of brudiv_core were run against the crossed corners where the
+free-running start-up misses 50 ns. Each was simulated with ``signoff sim``
+on the crossings configuration (start-up bench, schematic core) and with the
+model's own check (``adler`` bench, schematic core, tt and fast); the first was
+also drawn, extracted and run through the divider, window, trim and lockrange
+benches at every corner. The schematic core as it stands starts within
+52.6 ns at ss, 125 C, 1.62 V (74.5 ns extracted) and within 52.6 ns at ff,
+125 C, 1.98 V with high passives, and the model gives 5.66 % at tt.
+
+1. Tails of 0.4 mA (W 64 µm, 8 fingers). The hot start-up fell to 38.2 ns
+   and 37.0 ns and the model's range at tt to 5.45 %. Drawn and extracted,
+   the core passed DRC and LVS, and the divider, trim and every window point
+   at tt and slow held, with the Colpitts margin at slow down from 0.122 V to
+   0.100 V. At fast the larger swing lowered the tank frequency, the
+   procedure chose code 30 in place of 29, and the window bench lost lock at
+   4.84 GHz at 125 C and 1.62 V (the lock range there was 4.666 to
+   4.848 GHz at 125 C and 1.98 V). The model's sweep had already named that
+   point as the window's narrowest (0.41 % of margin with 0.35 mA tails).
+2. Tails of 0.45 mA (W 72 µm, 9 fingers). The hot start-up fell to 31.2 ns,
+   but the model's range at tt fell to 5.28 % and the swing grew further, so
+   the high window edge at fast is lost as in the first attempt. It was not
+   drawn.
+3. Feedback C1 : 2·C2 of 20 : 20 units in place of 16 : 24, for more loop
+   gain at the same current. The hot start-up fell only to 48.5 ns and
+   47.0 ns on the schematic, about 8 %, which leaves the extracted core near
+   69 ns. The model's range was 5.70 % at tt and 4.05 % at fast.
+
+The start-up row of the specification applies at slow and -40 C, where it is
+met, and at the hot crossings the start-up is bounded by the window at fast,
+which needs the 0.35 mA tails. The core keeps them, and the hot start-up stays
+listed in ``signoff/pending`` as out of reach.
