@@ -262,10 +262,8 @@ little excess gain once the devices' transconductance per current falls at
 125 C. The start-up row of the specification is set at slow and -40 C, where
 16 mismatch samples start within 26.6 to 34.1 ns, and the lock runs at 125 C
 lock within their 100 ns of settling because the injection seeds the
-oscillation. More tail current would shorten the hot start-up but narrows the
-lock range at typical (4.72 % at 0.4 mA against 5.57 % at 0.35 mA in the
-schematic runs above), so the case is listed in ``signoff/pending`` and not
-mended.
+oscillation. More tail current shortens the hot start-up, and the three
+attempts below show what it costs in the present design.
 
 Adler model three times short
 -----------------------------
