@@ -2,12 +2,13 @@ brudiv datasheet
 ================
 
 brudiv divides a 4.8 GHz clock by two with an injection-locked differential
-class-C Colpitts oscillator. The input is AC-coupled into a common-source
-injector whose drain drives the midpoint of the split Colpitts capacitors
-(node cm). That node is a virtual ground for the 2.4 GHz oscillation and
-carries its second harmonic, so the injection adds no device to the tank. The
-tank is trimmed once at 27 C by a 5-bit MIM bank, and a CML buffer drives the
-next divider.
+class-C Colpitts oscillator on SKY130. The input is AC-coupled into a
+common-source injector whose drain drives the midpoint of the split Colpitts
+capacitors (node cm). That node is a virtual ground for the 2.4 GHz
+oscillation and carries its second harmonic, so the injection adds no device to
+the tank. The tank is trimmed once at 27 C by a 5-bit MIM bank, a CML buffer
+drives the next divider, and a small serial register (brudiv_ctrl) holds the
+trim code and the enables.
 
 Ports
 -----
@@ -23,27 +24,195 @@ Ports
      - 4.76 to 4.84 GHz, 400 mVpp from a 100 ohm source, AC-coupled inside
    * - outp, outn
      - output
-     - 2.4 GHz differential CML into the next divider
+     - 2.4 GHz differential CML into the next divider's input devices
    * - iref
      - input
      - 50 µA reference current into the pin
-   * - en, inj_en
-     - input
-     - 1.8 V CMOS oscillator enable and injection enable
-   * - d0 to d4
-     - input
-     - 1.8 V CMOS trim code, d4 the most significant; a higher code lowers the
-       frequency
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
+   * - clk
+     - input
+     - register clock, up to 100 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - csb
+     - input
+     - frame select, active low, sampled on the rising edge of clk
+   * - sdi
+     - input
+     - serial data, sampled on the rising edge of clk while csb is low
 
-The control register brudiv_ctrl drives en, inj_en and d0 to d4 from a serial
-frame. A frame holds csb low for exactly 7 clk cycles (clk up to 100 MHz) and
-shifts in inj_en, en and trim[4:0], most significant bit first. The outputs
-change on the clk edge at which csb is seen high again, and a frame of any other
-length is ignored. An asynchronous reset (rst_n low) gives en = 0, inj_en = 0
-and trim = 16.
+The analog macro alone has the inputs en, inj_en and d0 to d4 (1.8 V CMOS) in
+place of the register. A higher trim code lowers the frequency.
+
+Control register
+----------------
+
+A frame holds csb low for exactly 7 rising edges of clk and shifts in the bits
+below, the first bit first. The outputs change on the rising edge at which csb
+is seen high again. A frame of any other length, including one of 8 or more
+bits, is ignored and leaves the outputs as they were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit (order sent)
+     - Field
+     - Reset
+     - Function
+   * - 1
+     - inj_en
+     - 0
+     - injector on (needs en)
+   * - 2
+     - en
+     - 0
+     - tails, injector reference and buffer on
+   * - 3 to 7
+     - trim[4:0]
+     - 16
+     - trim code, trim[4] sent first
+
+The register was run through the PDK's stock OpenROAD flow for sky130hd at a
+100 MHz clock with a 5 % derate, timed at the cell library's slow and fast
+corners (ss 100 C 1.60 V and ff -40 C 1.95 V). The inputs csb and sdi are
+constrained to arrive within 4 ns of the clock at the registers. The outputs
+are static controls and are not timed. Routing violations and the worst slacks
+are rows of the results table.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - junction temperature
+     - -40 to 125 C
+   * - input frequency in lock, with the 27 C code
+     - 4.76 to 4.84 GHz
+   * - input amplitude
+     - 400 mVpp from 100 ohm
+   * - reference current iref
+     - 50 µA
+   * - output load
+     - gates of two nfet_01v8 of 4 µm by 0.15 µm on each output, plus 20 fF
+
+Operation
+---------
+
+After reset en and inj_en are low and the core draws no tail current. A frame
+with en high turns on the tails, the injector reference and the buffer, and the
+bias settles within 10 ns. The oscillation then grows from the tank's noise to
+its full swing. A frame with inj_en high as well starts the injection, and the
+divider locks to half the input frequency.
+
+Production trim
+~~~~~~~~~~~~~~~
+
+The tank is trimmed once, at 27 C and 1.8 V, with inj_en low:
+
+1. Load code 8 and measure the free-running frequency at outp and outn.
+2. Load code 24 and measure it again.
+3. Fit 1/f² as a straight line in the code through the two points, and load
+   the code whose predicted frequency is nearest 2.40 GHz
+   (``python3 -m brudiv.trim F8 F24`` prints it).
+
+The code stays the same over temperature and supply. The trim curve at the
+three sign-off corners is below.
+
+.. figure:: trim_curve.png
+
+   Free-running frequency against trim code at tt, slow and fast (trim bench,
+   extracted core and trim).
+
+Lock measurement
+~~~~~~~~~~~~~~~~
+
+Lock is judged by the Lissajous criterion (``python3 -m brudiv.lissajous``).
+After 100 ns of settling, the output's phase against half the input's phase is
+taken at each of 200 output cycles. The divider is locked when the frequency
+ratio is 2, every cycle repeats the one before within 2 degrees of phase and
+2 % of amplitude, the phase and the amplitude stay within 1 degree and 1.5 %
+peak to peak of straight lines fitted over the 200 cycles, and the phase drift
+over the 200 cycles is below 0.2 degree per output cycle.
+
+.. figure:: divider_lissajous.png
+
+   Output against input at 4.800 GHz at the typical corner, over the 200 output
+   cycles after 100 ns of settling (divider bench, whole divider with its
+   register).
+
+Results
+-------
+
+The tables below are generated from the sign-off run named in them. Every
+transistor row simulates the extracted core and trim bank (Magic's capacitance
+extraction with each transistor's fingers joined, ``make extract``) with the
+bias, injector, buffer and inductor as hand-written subcircuits. The model rows
+compare the Adler model below with transistor runs of the same bench. The
+corners are tt (27 C, 1.8 V), slow (ss, high resistance and capacitance, -40 C,
+1.62 V) and fast (ff, low resistance and capacitance, 125 C, 1.98 V). At the
+slow corner the lock range is searched at -40 C and again at 125 C and 1.62 V,
+and the smaller is reported. The largest trim step misses its 0.7 % limit at
+every corner and is listed as out of reach in ``signoff/pending``.
+
+.. include:: results.rst
+   :start-line: 3
+
+Lock range model
+----------------
+
+The lock range follows Adler's bound in its full form,
+
+    Δf_in / f_in = η / (Q·sqrt(1 − η²)),  η = I_inj / I_osc,  I_osc = G·V,
+
+with the centre moved by −η_pull/2Q. The parameters come from three block runs
+at the same corner and code (``python3 -m brudiv.modelbench``):
+
+- Q and G from a small-signal run of the tank with the divider disabled.
+- V, the free-running differential peak swing, from a transient with the
+  injection off.
+- I_inj and I_pull from the tank held at V by a source at the free-running
+  frequency while the
+  injection phase is turned in eight steps. I_inj is the first harmonic of the
+  injected quadrature current over the turn, and I_pull its mean.
+
+The code comes from the production procedure applied to the model's own tank
+line. At typical the ``model`` bench of the run named in the results gave
+Q 9.06, G 1.42 mS, V 0.520 V and I_inj 0.334 mA, so η is 0.451. The model's lock range
+of 5.58 % lies within 1 % of the 5.54 % that the same bench brackets on the
+transistors, and both choose code 16. Records too long for CI (the lock range
+against input amplitude and temperature, and the window margin at each corner
+and crossing) come from the model by ``make model-sweeps`` and are kept in
+``doc/model_sweeps.rst``. The sweeps put the window's narrowest margin at the
+fast process, 125 C and 1.62 V (0.41 % of the 4.84 GHz edge), and the lock
+range at 400 mVpp falls from 6.4 % at -40 C to 4.8 % at 125 C at the typical
+process.
+
+.. figure:: lockrange_amplitude.png
+
+   Lock range against input amplitude from the model at tt, slow and fast,
+   with the transistors' lock range at 400 mVpp of the sign-off run beside it.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the output noise is an estimate. A .noise run of the enabled
+divider at its operating point (``signoff sim signoff/brudiv.toml tank_noise
+--corner tt`` with the cells of that run) puts 9.9 pA/√Hz of
+differential noise current on the tank at 2.4 GHz. With the 0.88 pF tank
+swinging 0.52 V and a sinusoidal impulse sensitivity, the free-running phase
+noise is about −115 dBc/Hz at 1 MHz offset (``brudiv.model.phase_noise_dbc``).
+Within the lock range the locked output follows the input's phase noise less
+6 dB, and the oscillator's own noise is suppressed well inside the half lock
+range of about 66 MHz at the output.
 
 Blocks
 ------
@@ -55,7 +224,7 @@ Blocks
      - Contents
    * - brudiv_core (drawn)
      - PMOS cross-coupled pair (120 µm each, each in its own n-well), NMOS
-       common-gate Colpitts pair (80 µm each), C1 = 16 units and 2·C2 =
+       common-gate Colpitts pair (80 µm each), C1 of 16 units and 2·C2 of
        24 units per side, a 16-unit fixed tank capacitor in two halves facing
        opposite ways, and a 0.35 mA tail on each source
    * - brudiv_trim (drawn)
@@ -78,131 +247,37 @@ Blocks
    * - brudiv_buf
      - CML pair AC-coupled from the tank and biased from vg, 1.0 mA tail and
        high-poly loads
+   * - brudiv_ctrl
+     - 7-bit shift register, a bit counter that stops at 8, and the output
+       register, in SystemVerilog
 
 Every tank capacitor is an array of one 3.2 µm by 3.2 µm cap_mim_m3_1 unit
 cell, so the kit's edge term cancels in the trim ratio.
 
-Operation
----------
-
-After power-up the register holds en low. A frame with en high turns on the
-tail mirror, and the oscillation grows from the tank's noise to its full swing.
-For production trim, the free-running frequency is measured with inj_en low at
-codes 8 and 24, at 27 C and 1.8 V. The inverse square of the frequency is
-fitted as a line in the code, and the code nearest 2.40 GHz is loaded
-(``python3 -m brudiv.trim F8 F24``). With inj_en high, the divider locks to
-half the input frequency.
-
-Lock is judged by the Lissajous criterion (``python3 -m brudiv.lissajous``).
-After 100 ns of settling, the output's phase against half the input's phase is
-taken at each of 200 output cycles. The divider is locked when the frequency
-ratio is 2, every cycle repeats the one before within 2 degrees of phase and
-2 % of amplitude, the phase and the amplitude stay within 1 degree and 1.5 %
-peak to peak of straight lines fitted over the 200 cycles, and the
-peak-to-peak phase wander divided by 200 is below 0.2 degree per output
-cycle.
-
-Figures
--------
-
-Every figure below comes from the ``.ci/run`` on a fresh clone of commit
-06d7341, whose rows simulate the extracted core and trim bank with the other
-blocks as schematics. The README holds the full table of rows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - trim code chosen by the procedure
-     - 16
-     - 6
-     - 29
-   * - worst lock drift at 4.788, 4.800 and 4.812 GHz (deg/cycle)
-     - 0.00009
-     - 0.00104
-     - 0.00007
-   * - buffer output (mVpp differential)
-     - 914.9
-     - 895.7
-     - 886.7
-   * - supply power locked at 4.800 GHz (mW)
-     - 15.05
-     - 12.03
-     - 19.35
-   * - injector current locked at 4.800 GHz (mA)
-     - 6.18
-     - 5.44
-     - 7.40
-   * - bias within 95 % after en (ns, bias bench)
-     - 8.0
-     - 9.4
-     - 6.8
-   * - tank DC and trough (V)
-     - 1.17 and 0.76
-     - 0.84 and 0.42
-     - 1.53 and 1.16
-   * - Colpitts source DC and trough (V)
-     - 0.54 and 0.27
-     - 0.45 and 0.17
-     - 0.63 and 0.39
-   * - Colpitts Vds − Vdsat at its conduction peak (V)
-     - 0.35
-     - 0.12
-     - 0.61
-   * - pair |Vt| − 2A (V)
-     - 0.07
-     - 0.29
-     - −0.17
-   * - free-running frequency at codes 0 and 31 (GHz)
-     - 2.665 and 2.216
-     - 2.508 and 2.068
-     - 2.808 and 2.374
-   * - trim ratio from codes 0 and 31
-     - 0.0144
-     - 0.0152
-     - 0.0129
-   * - largest trim step (%)
-     - 0.764
-     - 0.820
-     - 0.652
-   * - trim range each way (%)
-     - 9.20
-     - 9.61
-     - 8.38
-   * - lock range (%)
-     - 5.54
-     - 7.12 at -40 C, 4.99 at 125 C and 1.62 V
-     - 3.82
-
-The slow and fast corners of the power row are shown for reference only. The
-power limit applies at typical. The trim ratio is ((f0/f31)^2 - 1)/31 with f0
-and f31 the free-running frequencies at codes 0 and 31. At fast the pair
-enters triode at the tank's peaks (|Vt| − 2A below zero), which limits the
-swing there.
-
-.. figure:: divider_lissajous.png
-
-   Output against input at 4.800 GHz, typical corner, over the 200 output
-   cycles after 100 ns of settling (divider bench).
-
-.. figure:: trim_curve.png
-
-   Free-running frequency against trim code at the three corners (trim bench).
-
-Both plots are drawn by ``make plots`` from the records of the last signoff run.
+Layout
+------
 
 .. figure:: brudiv_core.png
 
-   brudiv_core as drawn by ``layout/brudiv_core.py`` (59 µm by 43 µm): the
-   PMOS pair at the bottom, the split fixed capacitor in the middle, the
+   brudiv_core as drawn by ``layout/brudiv_core.py`` (59 µm by 43 µm, 2521 µm²):
+   the PMOS pair at the bottom, the split fixed capacitor in the middle, the
    Colpitts pair and tails above it, the C1 and 2·C2 arrays on both sides.
 
 .. figure:: brudiv_trim.png
 
-   brudiv_trim as drawn by ``layout/brudiv_trim.py``: one bit a row, bit 4 at
-   the top, the tp and tn arrays mirrored about the switch column, and the
-   bias resistors at the sides.
+   brudiv_trim as drawn by ``layout/brudiv_trim.py`` (5996 µm²): one bit a row,
+   bit 4 at the top, the tp and tn arrays mirrored about the switch column, and
+   the bias resistors at the sides.
 
+Known limits
+------------
+
+- The largest trim step is 0.76 to 0.82 % against 0.7 %. After extraction the
+  trim ratio spreads by 1.18 from slow to fast, more than the 1.147 that the
+  step and range rows allow together, and the drawn bank's carries add up to
+  1.26 times a step. Three attempts are recorded in ``doc/failures.rst``, and
+  the range row is kept.
+- At the crossed corners ss, 125 C, 1.62 V and ff, 125 C, 1.98 V with high
+  passives the free-running start-up is slower than 50 ns (``doc/crossings.rst``).
+  The start-up row applies at slow and -40 C, and a locked start is seeded by
+  the injection.

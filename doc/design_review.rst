@@ -164,11 +164,11 @@ figures beside it.
        (``doc/failures.rst``).
      - ``trim`` rows at tt, slow and fast
    * - T2
-     - A cross-coupled device at peak current has Vsd − Vdsat = |Vt| − 2A, so
+     - A cross-coupled device at peak current has Vsd − Vdsat = \|Vt\| − 2A, so
        the 50 mV rule cannot bind the pair.
      - high
      - The rule binds the Colpitts pair at its conduction peak. The divider
-       bench prints that margin and the pair's |Vt| − 2A from lone copies of
+       bench prints that margin and the pair's \|Vt\| − 2A from lone copies of
        the devices biased at the core's own peak voltages.
      - ``divider`` bench at every corner (``colpitts_margin_v``,
        ``pair_vt_minus_2a_v``)
