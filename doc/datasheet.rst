@@ -179,9 +179,9 @@ at the same corner and code (``python3 -m brudiv.modelbench``):
 - V, the free-running differential peak swing, from a transient with the
   injection off.
 - I_inj and I_pull from the tank held at V by a source at the free-running
-  frequency while the
-  injection phase is turned in eight steps. I_inj is the first harmonic of the
-  injected quadrature current over the turn, and I_pull its mean.
+  frequency while the injection phase is turned in eight steps. I_inj is the
+  first harmonic of the injected quadrature current over the turn, and I_pull
+  its mean.
 
 The code comes from the production procedure applied to the model's own tank
 line. At typical the ``model`` bench of the run named in the results gave
