@@ -94,9 +94,10 @@ The fresh-clone `.ci/run` of commit d342fa0 under `taskset -c 0,1`, with HOME
 unset, took 41.7 minutes of wall time and 75.3 CPU-minutes (4460 s user, 60 s
 system), with the machine otherwise idle. Each bench's share was measured with
 `signoff sim` on this 8-core machine, every corner and sample of the bench in
-one call: the transistor benches at commit 06d7341, whose decks and commands
-are unchanged since, and the model, logic and flow benches at the commits that
-added them.
+one call: the transistor benches at commit 06d7341 (since then the trim
+deck's code schedule has moved into an included file, and the trim bench at tt
+printed the same figures), and the model, logic and flow benches at the commits
+that added them.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
