@@ -304,9 +304,11 @@ Hot start-up, three attempts
 Three variants of brudiv_core were run against the crossed corners where the
 free-running start-up misses 50 ns. Each was simulated with ``signoff sim``
 on the crossings configuration (start-up bench, schematic core) and with the
-model's own check (``adler`` bench, schematic core, tt and fast); the first was
-also drawn, extracted and run through the divider, window, trim and lockrange
-benches at every corner. The schematic core as it stands starts within
+model's own check (``adler`` bench, schematic core, at tt, and at fast for the
+first and third); the first was
+also drawn, extracted and run through the divider, window and trim benches at
+every corner and the lockrange bench at slow and fast (its search at tt was
+stopped once the window had failed). The schematic core as it stands starts within
 52.6 ns at ss, 125 C, 1.62 V (74.5 ns extracted) and within 52.6 ns at ff,
 125 C, 1.98 V with high passives, and the model gives 5.66 % at tt.
 
@@ -319,7 +321,8 @@ benches at every corner. The schematic core as it stands starts within
    4.84 GHz at 125 C and 1.62 V (the lock range there was 4.666 to
    4.848 GHz at 125 C and 1.98 V). The model's sweep had already named that
    point as the window's narrowest (0.41 % of margin with 0.35 mA tails).
-2. Tails of 0.45 mA (W 72 µm, 9 fingers). The hot start-up fell to 31.2 ns,
+2. Tails of 0.45 mA (W 72 µm, 9 fingers). The hot start-up at ss, 125 C,
+   1.62 V fell to 31.2 ns,
    but the model's range at tt fell to 5.28 % and the swing grew further, so
    the high window edge at fast is lost as in the first attempt. It was not
    drawn.
