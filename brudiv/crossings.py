@@ -5,6 +5,8 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from brudiv.results import list_table
+
 CONFIG = "crossings/brudiv.toml"
 CORNERS = ("slow_hot", "fast_hot_low_supply", "fast_cold_high_supply", "slow_low_passives", "fast_high_passives")
 # the shortest bench of each block, with the figures that judge it
@@ -38,13 +40,12 @@ def table(results, revision):
              "This file is written by ``python3 -m brudiv.crossings``.", ""]
     for bench, (blocks, keys) in BENCHES.items():
         title = f"{bench} ({blocks})"
-        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Crossing", *(f"     - {key}" for key in keys)]
+        rows = []
         for corner in CORNERS:
             figures, failure = results[bench, corner]
             cells = [figures.get(key, "none") for key in keys] if figures else [f"failed: {failure}"] + [""] * (len(keys) - 1)
-            lines += [f"   * - {corner}", *(f"     - {cell}" for cell in cells)]
-        lines.append("")
+            rows.append([corner, *cells])
+        lines += [title, "-" * len(title), "", *list_table(["Crossing", *keys], rows), ""]
     return "\n".join(lines)
 
 

@@ -8,6 +8,7 @@ from datetime import date
 from pathlib import Path
 
 from brudiv import benches, crossings, model
+from brudiv.results import list_table
 from brudiv.modelbench import block_runs, held_run, procedure, tank_run
 
 CONFIG = "crossings/brudiv.toml"
@@ -22,6 +23,10 @@ CROSSINGS = ("slow_hot", "fast_hot_low_supply", "fast_cold_high_supply", "slow_l
 
 def _label(value):
     return f"m{-value:g}" if value < 0 else f"{value:g}"
+
+
+def _margin_key(temp, vdd):
+    return f"margin_pct_{_label(temp)}_{vdd:g}".replace(".", "v")
 
 
 # benches, run through signoff sim on the crossings configuration
@@ -58,7 +63,7 @@ def margin(point):
         tank, free, injection, _ = block_runs(point, setting.code, temp=temp, vdd=vdd, free_stop=FREE_STOP)
         low, high = model.lock(free, tank, injection).margins_pct()
         print(f"{temp:g} C, {vdd:g} V: free running at {free / 1e9:.5f} GHz, margins {low:.3f} % low and {high:.3f} % high")
-        print(f"margin_pct_{_label(temp)}_{vdd:g}".replace(".", "v") + f" = {min(low, high):.3f}")
+        print(f"{_margin_key(temp, vdd)} = {min(low, high):.3f}")
 
 
 COMMANDS = {"amplitude": amplitude, "temperature": temperature, "margin": margin}
@@ -81,14 +86,10 @@ def record(results, revision, output):
              "transistor lock ranges.", ""]
 
     def table(title, header, rows):
-        lines.extend([title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
-                      *(("   * - " if index == 0 else "     - ") + cell for index, cell in enumerate(header))])
-        for row in rows:
-            lines.extend(("   * - " if index == 0 else "     - ") + cell for index, cell in enumerate(row))
-        lines.append("")
+        lines.extend([title, "-" * len(title), "", *list_table(header, rows), ""])
 
-    def cell(figures, key):
-        return "failed" if figures is None else (f"{figures[key]:.2f}" if key in figures else "no bound")
+    def cell(figures, key, missing="no bound"):
+        return "failed" if figures is None else (f"{figures[key]:.2f}" if key in figures else missing)
 
     table("Lock range against input amplitude (%)", ["Corner", *(f"{mvpp} mVpp" for mvpp in AMPLITUDES_MVPP)],
           [[corner, *(cell(results["amplitude", corner][0], f"range_pct_{mvpp}") for mvpp in AMPLITUDES_MVPP)]
@@ -96,12 +97,9 @@ def record(results, revision, output):
     table("Lock range against temperature at 400 mVpp (%)", ["Corner", *(f"{temp} C" for temp in TEMPERATURES)],
           [[corner, *(cell(results["temperature", corner][0], f"range_pct_{_label(temp)}") for temp in TEMPERATURES)]
            for corner in PROCESS_CORNERS])
-    points = [f"margin_pct_{_label(temp)}_{vdd:g}".replace(".", "v") for temp, vdd in SIGNOFF_POINTS]
     table("Window margin, the nearer of the two edges (% of the edge)",
           ["Corner", *(f"{temp} C, {vdd} V" for temp, vdd in SIGNOFF_POINTS)],
-          [[corner, *("failed" if results["margin", corner][0] is None else
-                      (f"{results['margin', corner][0][key]:.2f}" if key in results["margin", corner][0] else "")
-                      for key in points)]
+          [[corner, *(cell(results["margin", corner][0], _margin_key(temp, vdd), "") for temp, vdd in SIGNOFF_POINTS)]
            for corner in PROCESS_CORNERS + CROSSINGS])
     output.write_text("\n".join(lines) + "\n")
 

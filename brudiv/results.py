@@ -234,14 +234,17 @@ def markdown(cells, run):
     return "\n".join(lines)
 
 
+def list_table(header, rows):
+    """A reStructuredText list-table with one header row, its cells as given."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"{'   * -' if index == 0 else '     -'} {cell}".rstrip() for index, cell in enumerate(row)]
+    return lines
+
+
 def restructured(cells, run):
-    lines = ["Sign-off results", "================", "", sentence(run, "``"), "",
-             ".. list-table::", "   :header-rows: 1", ""]
-    for line in [COLUMNS] + cells:
-        shown = [f"``{line[0]}``" if line is not COLUMNS else line[0]]
-        shown += [_escape(cell, "\\*`|_") for cell in line[1:]]
-        lines.append(f"   * - {shown[0]}")
-        lines += [f"     - {cell}" if cell else "     -" for cell in shown[1:]]
+    shown = [[f"``{line[0]}``", *(_escape(cell, "\\*`|_") for cell in line[1:])] for line in cells]
+    lines = ["Sign-off results", "================", "", sentence(run, "``"), "", *list_table(COLUMNS, shown)]
     return "\n".join(lines) + "\n"
 
 
@@ -267,12 +270,10 @@ def read_figures(spec):
 
 
 def figures_restructured(found):
+    rows = [[_escape(label, "*`|_"), *(found[bench, name, corner] for corner in CORNERS)] for bench, _, name, label in FIGURES]
     lines = ["", "Figures at each corner", "----------------------", "",
              "Printed by the benches of the same run at each corner, with the extracted core and trim.", "",
-             ".. list-table::", "   :header-rows: 1", "", "   * - Figure", *(f"     - {corner}" for corner in CORNERS)]
-    for bench, _, name, label in FIGURES:
-        lines.append(f"   * - {_escape(label, '*`|_')}")
-        lines += [f"     - {found[bench, name, corner]}" for corner in CORNERS]
+             *list_table(["Figure", *CORNERS], rows)]
     return "\n".join(lines) + "\n"
 
 

@@ -35,8 +35,8 @@ startup (brudiv_core, brudiv_trim, brudiv_buf)
      - 831.26
    * - fast_high_passives
      - failed: startup fast_high_passives: ngspice: error: the tank amplitude still moves by 8.47161 % over the last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/fast_high_passives/run.log
-     - 
-     - 
+     -
+     -
 
 bank (brudiv_trim)
 ------------------

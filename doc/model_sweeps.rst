@@ -109,28 +109,28 @@ Window margin, the nearer of the two edges (% of the edge)
      - 0.41
      - 0.74
    * - slow_hot
-     - 
-     - 
+     -
+     -
      - 1.18
-     - 
+     -
    * - fast_hot_low_supply
-     - 
-     - 
+     -
+     -
      - 0.41
-     - 
+     -
    * - fast_cold_high_supply
-     - 
+     -
      - 2.18
-     - 
-     - 
+     -
+     -
    * - slow_low_passives
      - 1.37
-     - 
-     - 
-     - 
+     -
+     -
+     -
    * - fast_high_passives
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 1.05
 
