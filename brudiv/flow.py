@@ -90,34 +90,15 @@ def make_vars(make, names, env, cwd):
     return parse_make_vars(printed.stdout, names)
 
 
-def descendants(pid):
-    parents = {}
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rpartition(")")[2].split()
-        except OSError:
-            continue
-        parents.setdefault(int(fields[1]), []).append(int(stat.parent.name))
-    found, pending = [], [pid]
-    while pending:
-        children = parents.get(pending.pop(), [])
-        found += children
-        pending += children
-    return found[::-1]
-
-
 def run(command, log_path, env, cwd):
     with open(log_path, "w") as log:
-        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+        # a session of its own, so that a time-out stops make's children with it
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=cwd,
+                                   start_new_session=True)
         try:
             returncode = process.wait(timeout=TIME_LIMIT_S)
         except subprocess.TimeoutExpired:
-            # make's own children would outlive it, so they are stopped first
-            for pid in [*descendants(process.pid), process.pid]:
-                try:
-                    os.kill(pid, signal.SIGKILL)
-                except ProcessLookupError:
-                    pass
+            os.killpg(process.pid, signal.SIGKILL)
             process.wait()
             raise FlowError(f"{command[0]} timed out after {TIME_LIMIT_S} s, see {log_path}") from None
     if returncode != 0:
