@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from brudiv import lissajous, trim
+from brudiv import lissajous, model
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -168,10 +168,10 @@ def procedure_frequencies(point, temp=None, vdd=None):
 
 
 def procedure(point, temp=None, vdd=None):
-    choice = trim.choose(trim.fit(*procedure_frequencies(point, temp, vdd), codes=PROCEDURE_CODES))
-    if not choice.within_range:
-        print(f"procedure: 2.40 GHz lies outside the trim range, code clamped to {choice.code}")
-    return choice
+    setting = model.procedure(*procedure_frequencies(point, temp, vdd), codes=PROCEDURE_CODES)
+    if not setting.within_range:
+        print(f"procedure: 2.40 GHz lies outside the trim range, code clamped to {setting.code}")
+    return setting
 
 
 def _settled(time, signal, start, stop):

@@ -11,7 +11,6 @@ AC_POINTS = 501
 PHASES = 8
 HOLD_STOP = 30e-9
 HOLD_WINDOW = 10e-9
-SWEEP_STOP = 5.05e-9 + 60e-9 + 31 * 30e-9
 TARGET = 2.40e9
 
 
@@ -113,11 +112,7 @@ def predict(point, code, amplitude=benches.INPUT_AMPLITUDE, temp=None, vdd=None,
 
 def procedure(point):
     """The production procedure through the model: the tank line from codes 8 and 24 at 27 C and 1.8 V."""
-    frequencies = benches.procedure_frequencies(point, benches.TRIM_TEMP, benches.TRIM_VDD)
-    setting = model.procedure(*frequencies, codes=benches.PROCEDURE_CODES)
-    if not setting.within_range:
-        print(f"procedure: 2.40 GHz lies outside the trim range, code clamped to {setting.code}")
-    return setting
+    return benches.procedure(point, benches.TRIM_TEMP, benches.TRIM_VDD)
 
 
 # transistor code sweep
@@ -125,9 +120,10 @@ def procedure(point):
 def code_sweep(point):
     """Free-running frequency of every code in one transient, as the trim bench runs it."""
     lines = deck(point, "brudiv code sweep", ["trim_code.spice"], {"fin": 4.8e9, "amplitude": 0})
-    lines += [".control", "set num_threads=1",
+    lines += [f".tran {benches.STEP:g} {{t_code + 31 * slot}} 0 {benches.STEP:g}",
+              ".control", "set num_threads=1",
               "save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.tp) v(xdut.tn)",
-              f"tran {benches.STEP:g} {SWEEP_STOP:.6g} 0 {benches.STEP:g}",
+              "run",
               "let tank = v(xdut.tp) - v(xdut.tn)",
               "let half = v(vdd) / 2",
               "let code = (v(d0) gt half) + 2 * (v(d1) gt half) + 4 * (v(d2) gt half) + 8 * (v(d3) gt half) + 16 * (v(d4) gt half)",
