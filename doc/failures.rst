@@ -335,3 +335,23 @@ The start-up row of the specification applies at slow and -40 C, where it is
 met, and at the hot crossings the start-up is bounded by the window at fast,
 which needs the 0.35 mA tails. The core keeps them, and the hot start-up stays
 listed in ``signoff/pending`` as out of reach.
+
+Model centre on the wrong side
+------------------------------
+
+The first model run at typical put the lock range's centre 0.31 % above twice
+the free-running frequency, while the transistors' centre lay 0.60 % below it.
+The held-tank current had been taken as the current that the divider draws from
+the holding source, but the centre shift was written for the current that it
+delivers, so a capacitive mean current raised the frequency. The shift is now
+-η_pull/2Q for the drawn current, and the model's centre at typical lies 0.30 %
+below twice the free-running frequency.
+
+Model sweep not settled when hot
+--------------------------------
+
+The model's sweep at ff, 125 C, 1.62 V (the fast corner's window point and the
+fast_hot_low_supply crossing) stopped with the free-running tank still below
+90 % of its amplitude at 50 ns, because the hot start-up is slow there. The
+sweep's block runs now let the free-running run last 200 ns. The sign-off
+benches keep their 60 ns, within which every corner settles.
