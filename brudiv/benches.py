@@ -403,7 +403,7 @@ def print_injector(runs):
 # benches
 
 def divider(point):
-    setting = procedure(point)
+    setting = procedure(point, TRIM_TEMP, TRIM_VDD)
     # a vvp simulation can't be reset, so each input frequency gets its own ngspice process
     runs = [divider_run(point, setting.code, f_in, setting.frequency, f_in == 4.800e9) for f_in in DIVIDER_INPUTS]
     print_drift(runs)

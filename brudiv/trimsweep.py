@@ -51,6 +51,16 @@ class Sweep:
         return float(np.abs(self.steps_pct).max())
 
     @property
+    def step_min_pct(self):
+        return float(np.abs(self.steps_pct).min())
+
+    @property
+    def ratio(self):
+        """r, the mean step over the tank at code 0: f(0)^2 / f(31)^2 = 1 + 31 r."""
+        first, last = self.frequencies[0], self.frequencies[-1]
+        return float(((first / last) ** 2 - 1) / (HIGHEST_CODE - LOWEST_CODE))
+
+    @property
     def range_each_way_pct(self):
         first, last = self.frequencies[0], self.frequencies[-1]
         return float(100 * (first - last) / (first + last))
@@ -153,6 +163,8 @@ def report(sweep):
     lines += [
         f"monotonic = {int(sweep.monotonic)}",
         f"step_max_pct = {sweep.step_max_pct:.6g}",
+        f"step_min_pct = {sweep.step_min_pct:.6g}",
+        f"trim_ratio = {sweep.ratio:.6g}",
         f"range_each_way_pct = {sweep.range_each_way_pct:.6g}",
         f"f_code0_ghz = {sweep.frequencies[0] / 1e9:.6g}",
         f"f_code31_ghz = {sweep.frequencies[-1] / 1e9:.6g}",

@@ -79,6 +79,21 @@ def test_sweep_figures(case):
         assert sweep.range_each_way_pct == pytest.approx(case["range_each_way_pct"], abs=1e-3)
 
 
+# a tank of C0 + k dC over the codes, so f(k) goes as (1 + k r)^-1/2 with r = dC / C0
+@pytest.mark.parametrize("ratio", [0.0122, 0.0140])
+def test_trim_ratio(ratio):
+    codes = np.arange(32)
+    tank = 1 / np.sqrt(1 + ratio * codes)
+    steps = 100 * (1 - tank[1:] / tank[:-1])
+    case = {"step_first_pct": steps[0], "step_last_pct": steps[-1],
+            "steps": [{"code": code, "pct": pct} for code, pct in enumerate(steps)]}
+    sweep = trimsweep.measure(*synthesise(case))
+
+    assert sweep.ratio == pytest.approx(ratio, rel=1e-3)
+    assert sweep.step_max_pct == pytest.approx(steps[0], abs=2e-3)
+    assert sweep.step_min_pct == pytest.approx(steps[-1], abs=2e-3)
+
+
 def test_figures_printed(tmp_path, monkeypatch, capsys):
     case = CASES["sweep"][0]
     write_record(tmp_path / trimsweep.RECORD, *synthesise(case))
@@ -88,7 +103,8 @@ def test_figures_printed(tmp_path, monkeypatch, capsys):
     figures = dict(
         line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
     )
-    assert set(figures) == {"monotonic", "step_max_pct", "range_each_way_pct", "f_code0_ghz", "f_code31_ghz"}
+    assert set(figures) == {"monotonic", "step_max_pct", "step_min_pct", "trim_ratio", "range_each_way_pct",
+                            "f_code0_ghz", "f_code31_ghz"}
     assert figures["monotonic"] == "1"
     assert float(figures["step_max_pct"]) == pytest.approx(case["step_max_pct"], abs=2e-3)
     assert float(figures["range_each_way_pct"]) == pytest.approx(case["range_each_way_pct"], abs=1e-3)
