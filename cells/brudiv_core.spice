@@ -1,16 +1,16 @@
 .subckt brudiv_core tp tn cm vg vbn vdd vss
 
-* cross-coupled pmos pair, own wells at vdd
+* cross-coupled pmos pair, interdigitated in one n-well at vdd
 XMP1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 ; 120 um, the pair's gm at 2x the cm injection sets much of the lock range
 XMP2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
-* common-gate colpitts pair
-XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; low vov for a short conduction angle, i_eff 1.4x that of 20 um
-XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* common-gate colpitts pair, common centroid in three diffusions a half with sources at every end
+XMN1 tp vg sp vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=15.95 pd=84.64 ps=116.38 ; low vov for a short conduction angle, i_eff 1.4x that of 20 um
+XMN2 tn vg sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=15.95 pd=84.64 ps=116.38
 
-* tails
-XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=7 ad=8.12 as=9.28 pd=58.03 ps=66.32 ; 0.35 mA each, 1.75x the bias diode, for a lower swing and a wider lock
-XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=7 ad=8.12 as=9.28 pd=58.03 ps=66.32
+* tails, interdigitated on shared sources
+XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; 0.35 mA each, 1.75x the bias diode, for a lower swing and a wider lock
+XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 
 * colpitts capacitors, unit mim cells
 XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16 ; c1 358 fF

@@ -7,15 +7,23 @@ import klayout.db as db
 MOS = {
     "mp": {"w": 120, "nf": 24, "l": 0.15},
     "mn": {"w": 80, "nf": 16, "l": 0.15},
-    "mt": {"w": 56, "nf": 7, "l": 0.5},
+    "mt": {"w": 56, "nf": 8, "l": 0.5},
 }
 MIM = {
     "c1": {"units": 16, "columns": 4},
     "c2": {"units": 24, "columns": 4},
-    "cfp": {"units": 8, "columns": 5},
-    "cfn": {"units": 8, "columns": 5},
+    "cf": {"units": 16, "columns": 5},
 }
 UNIT = 3.2
+
+# drain units of each half row from the axis outwards: a is the device whose drain is on the half's own
+# side (tp or sp on the left), b the other one; the right half is the mirror image with a and b swapped
+PATTERN = {"mp": "abbaabbaabba", "mn": "aabbbbaa", "mt": "abba"}
+NETS = {
+    "mp": ({"drain": "tp", "gate": "tn", "source": "vdd"}, {"drain": "tn", "gate": "tp", "source": "vdd"}),
+    "mn": ({"drain": "tp", "gate": "vg", "source": "sp"}, {"drain": "tn", "gate": "vg", "source": "sn"}),
+    "mt": ({"drain": "sp", "gate": "vbn", "source": "vss"}, {"drain": "sn", "gate": "vbn", "source": "vss"}),
+}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -34,18 +42,23 @@ STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 
 SD = 0.29          # source and drain strip, one contact wide
 GATE_GAP = 0.16    # diffusion to gate contact bar, set by poly contact to pdiff
-BUS = 1.2          # height of a met2 source or drain bus
+BAR = 0.33         # gate contact bar and the met1 line over it
+FAR_GAP = 0.34     # diffusion to a bar that passes the other fingers' end caps
+ISLAND_GAP = 0.4   # diffusion break between colpitts units of different devices
+BAR_SPACE = 0.9    # vg bar to vbn bar, wider than the rule to cut their coupling
+TRACK = 0.5        # met2 track over a row
 RISER = 1.0        # width of a tank riser
 MIM_SPACE = 0.84
 MIM_PITCH = UNIT + MIM_SPACE
 PLATE = 0.14       # met3 bottom plate beyond capm
-LINE = 0.33        # met4 line joining the top plates of a row
+CORNER = 0.24      # capm corner to the centre of its via3
+LINK = 0.3         # met4 link between blocks of four units
 CLEAR = 1.34       # unrelated met3 to capm in Magic's capm.11
-ROW_GAP = CLEAR + PLATE + 0.2  # 0.2 um over the rule to cut plate to plate coupling, free while C2 sets the height
+ROW_GAP = CLEAR + PLATE + 0.2  # 0.2 um over the rule to cut plate to plate coupling
 PLATES = 1.2       # bottom plate to bottom plate, capm.2b
 SPINE = 0.5        # met3 joining the rows of one tank array
 STUB = 0.33        # met4 around one via3
-ARRAY_GAP = 1.6    # tank spine to the capm of a C1 array
+ARRAY_GAP = 1.6    # strap to the capm of a side array
 JUNCTION = 2.6     # capm to capm between a C1 and a C2 array
 
 layout = db.Layout()
@@ -102,71 +115,97 @@ class Side:
         stack(self.s * u1, y1, self.s * u2, y2, low, high)
 
 
-class Mos:
-    """A multi-finger transistor, strips along u, sources on even strips and at both ends."""
+def placement(name, u0):
+    """Strips (centre, source or drain, role), fingers (left edge, role) and diffusion islands of a half row."""
+    shared = name != "mn"
+    pattern, l = PATTERN[name], MOS[name]["l"]
+    strips, fingers, islands = [], [], []
+    u = start = u0
+    for k, role in enumerate(pattern):
+        if k and role != pattern[k - 1] and not shared:
+            islands.append((start, u + SD))
+            u = start = u + SD + ISLAND_GAP
+        if k == 0 or (role != pattern[k - 1] and not shared):
+            strips.append((u + SD / 2, "source", role))
+        fingers.append((u + SD, role))
+        strips.append((u + 1.5 * SD + l, "drain", role))
+        fingers.append((u + 2 * SD + l, role))
+        strips.append((u + 2.5 * SD + 2 * l, "source", role))
+        u += 2 * (SD + l)
+    islands.append((start, u + SD))
+    return strips, fingers, islands
 
-    def __init__(self, side, name, u0, y0, gate, metal, rail=None):
+
+def island_drains(strips, island):
+    return [(c, role) for c, what, role in strips if what == "drain" and island[0] < c < island[1]]
+
+
+class Row:
+    """One half of an interdigitated pair, its drain units in PATTERN order from the axis outwards.
+
+    Every unit is two fingers about one drain strip. The pmos and tail pairs share their source strips
+    along the whole half; a colpitts unit shares its sources only with units of its own device, so the
+    diffusion breaks where the device changes. Each strip carries licon and li over its whole width, and
+    mcon and met1 only where metal asks for them, so that a met2 track crosses other nets on li alone.
+    """
+
+    def __init__(self, side, name, u0, y0, gates, metal):
         size = MOS[name]
-        self.side, self.u0, self.y0, self.nf, self.l = side, u0, y0, size["nf"], size["l"]
+        self.side, self.name, self.l = side, name, size["l"]
         self.w = grid(size["w"] / size["nf"])
-        self.pitch = SD + self.l
-        self.u1 = u0 + (self.nf + 1) * SD + self.nf * self.l
-        y1 = y0 + self.w
+        self.y0, self.y1 = y0, y0 + self.w
+        nets = NETS[name] if side.s < 0 else NETS[name][::-1]
+        self.nets = {"a": nets[0], "b": nets[1]}
+        pattern = PATTERN[name]
+        assert len(pattern) * 2 == size["nf"]
+        # a and b share one centroid on each half
+        assert sum(k for k, role in enumerate(pattern) if role == "a") * 2 == sum(range(len(pattern)))
+        self.strips, self.fingers, self.islands = placement(name, u0)
+        self.u0, self.u1 = u0, self.islands[-1][1]
+
         kind = "psdm" if name == "mp" else "nsdm"
+        for a, b in self.islands:
+            side.rect("diff", a, y0, b, self.y1)
+        side.rect(kind, u0 - 0.125, y0 - 0.125, self.u1 + 0.125, self.y1 + 0.125)
 
-        side.rect("diff", u0, y0, self.u1, y1)
-        side.rect(kind, u0 - 0.125, y0 - 0.125, self.u1 + 0.125, y1 + 0.125)
-
-        # gate fingers and contact bar
-        if gate == "top":
-            bar = (y1 + GATE_GAP, y1 + GATE_GAP + 0.33)
-            finger = (y0 - 0.13, bar[1])
-        else:
-            bar = (y0 - GATE_GAP - 0.33, y0 - GATE_GAP)
-            finger = (bar[0], y1 + 0.13)
-        self.bar = bar
-        self.gate_u = (u0 + SD, self.u1 - SD)
-        for j in range(self.nf):
-            a = u0 + SD + j * self.pitch
-            side.rect("poly", a, finger[0], a + self.l, finger[1])
-        side.rect("poly", self.gate_u[0], bar[0], self.gate_u[1], bar[1])
-        side.rect("npc", self.gate_u[0] - 0.02, bar[0] - 0.02, self.gate_u[1] + 0.02, bar[1] + 0.02)
-        side.cuts("licon", self.gate_u[0], bar[0], self.gate_u[1], bar[1])
-        side.rect("li", self.gate_u[0], bar[0], self.gate_u[1], bar[1])
-        side.cuts("mcon", self.gate_u[0], bar[0], self.gate_u[1], bar[1])
+        # gate fingers and contact bars, one bar for each run of fingers that share a gate net and a side
+        sides = set(gates.values())
+        gap = FAR_GAP if len(sides) == 2 else GATE_GAP
+        self.bars = {"top": (self.y1 + gap, self.y1 + gap + BAR), "bottom": (y0 - gap - BAR, y0 - gap)}
+        runs = []
+        for u, role in self.fingers:
+            where = gates[role]
+            finger = (y0 - 0.13, self.bars["top"][1]) if where == "top" else (self.bars["bottom"][0], self.y1 + 0.13)
+            side.rect("poly", u, finger[0], u + self.l, finger[1])
+            key = (where, self.nets[role]["gate"])
+            if runs and runs[-1][0] == key:
+                runs[-1][2] = u + self.l
+            else:
+                runs.append([key, u, u + self.l])
+        for (where, net), a, b in runs:
+            bar = self.bars[where]
+            side.rect("poly", a, bar[0], b, bar[1])
+            side.cuts("licon", a, bar[0], b, bar[1])
+            side.rect("li", a, bar[0], b, bar[1])
+            side.cuts("mcon", a, bar[0], b, bar[1])
+            side.rect("met1", a, bar[0], b, bar[1])
+        for where in sides:
+            bar = self.bars[where]
+            side.rect("npc", u0 + SD - 0.1, bar[0] - 0.02, self.u1 - SD + 0.1, bar[1] + 0.02)
 
         # source and drain strips
         n = int((self.w - 0.2 - 0.17) / 0.34 + 1e-6) + 1
-        low = grid(y0 + (self.w - (n - 1) * 0.34 - 0.17) / 2) - 0.08
-        high = low + (n - 1) * 0.34 + 0.17 + 0.16
-        # met1 only on the half of each strip that faces its bus or rail, so drain and source metal never run side by side
-        middle = grid(y0 + self.w / 2)
-        for i in range(self.nf + 1):
-            c = self.strip(i)
-            side.cuts("licon", c - 0.165, low, c + 0.165, high)
-            side.rect("li", c - 0.085, low, c + 0.085, high)
-            span = (low, middle) if metal[i % 2] == "low" else (middle, high)
-            side.cuts("mcon", c - 0.145, span[0], c + 0.145, span[1])
-            if rail is not None and i % 2 == 0:
-                span = (min(span[0], rail), max(span[1], rail))
-            side.rect("met1", c - 0.13, span[0], c + 0.13, span[1])
+        self.low = grid(y0 + (self.w - (n - 1) * 0.34 - 0.17) / 2) - 0.08
+        self.high = self.low + (n - 1) * 0.34 + 0.17 + 0.16
+        for c, what, role in self.strips:
+            side.cuts("licon", c - 0.165, self.low, c + 0.165, self.high)
+            side.rect("li", c - 0.085, self.low, c + 0.085, self.high)
+            contact, wire = metal(self, what, self.nets[role][what])
+            side.cuts("mcon", c - 0.145, contact[0], c + 0.145, contact[1])
+            side.rect("met1", c - 0.13, wire[0], c + 0.13, wire[1])
 
-    def strip(self, i):
-        return self.u0 + i * self.pitch + SD / 2
-
-    def gate(self, u_from, u_to):
-        """Gate bar in met1, stretched to reach u_from and u_to."""
-        self.side.rect("met1", min(u_from, self.gate_u[0]), self.bar[0], max(u_to, self.gate_u[1]), self.bar[1])
-
-    def bus(self, parity, y1, y2, u_to=None):
-        """A met2 bus over the strips of one parity (0 source, 1 drain), with a via column on each."""
-        strips = [self.strip(i) for i in range(parity, self.nf + 1, 2)]
-        u1, u2 = strips[0] - 0.13, strips[-1] + 0.13
-        if u_to is not None:
-            u1, u2 = min(u1, u_to), max(u2, u_to)
-        self.side.rect("met2", u1, y1, u2, y2)
-        for c in strips:
-            self.side.cuts("via1", c - 0.13, y1, c + 0.13, y2)
+    def centres(self, what, net):
+        return [c for c, kind, role in self.strips if kind == what and self.nets[role][what] == net]
 
 
 def tap(kind, x1, y1, x2, y2):
@@ -181,35 +220,41 @@ def tap(kind, x1, y1, x2, y2):
 class Mim:
     """Unit MIM cells on one met3 bottom plate, each its own device.
 
-    Narrow met4 lines join the top plates along each row and up one spine. Magic counts met4 over capm as
-    coupling to the bottom plate, so the lines are kept as narrow as their via3 row allows.
+    Every unit has a single via3 in the corner that faces the centre of its block of four, and a met4
+    square over those four vias joins the block; short met4 links along the gaps join the blocks. Magic
+    counts every um of met4 edge over the bottom plate as coupling to it, so the top plates are joined
+    with as little met4 over the plate as this allows.
     """
 
     def __init__(self, name, x0, y0, spine):
         units, self.columns = MIM[name]["units"], MIM[name]["columns"]
         self.rows = math.ceil(units / self.columns)
+        assert units == self.rows * self.columns and self.rows % 2 == 0 and self.columns % 2 == 0
         self.x0, self.y0 = x0, y0
         self.x1 = x0 + self.columns * MIM_PITCH - MIM_SPACE
         self.y1 = y0 + self.rows * MIM_PITCH - MIM_SPACE
-        self.spine = self.column_x(spine)
+        self.spine = spine
         rect("met3", x0 - PLATE, y0 - PLATE, self.x1 + PLATE, self.y1 + PLATE)
-        for k in range(units):
-            x, y = self.unit(k % self.columns, k // self.columns)
-            rect("capm", x, y, x + UNIT, y + UNIT)
-            cuts("via3", x + PLATE - 0.1, y + UNIT / 2 - LINE / 2, x + UNIT - PLATE + 0.1, y + UNIT / 2 + LINE / 2)
-        for row in range(self.rows):
-            y = self.row_y(row)
-            rect("met4", x0 + PLATE, y - LINE / 2, self.x1 - PLATE, y + LINE / 2)
-        rect("met4", self.spine - LINE / 2, self.row_y(0) - LINE / 2, self.spine + LINE / 2, self.row_y(self.rows - 1) + LINE / 2)
+        for column in range(self.columns):
+            for row in range(self.rows):
+                x, y = x0 + column * MIM_PITCH, y0 + row * MIM_PITCH
+                rect("capm", x, y, x + UNIT, y + UNIT)
+                vx = x + UNIT - CORNER if column % 2 == 0 else x + CORNER
+                vy = y + UNIT - CORNER if row % 2 == 0 else y + CORNER
+                rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+        half = MIM_SPACE / 2 + CORNER + 0.165
+        for i in range(self.columns // 2):
+            for j in range(self.rows // 2):
+                x, y = self.quad(i, j)
+                rect("met4", x - half, y - half, x + half, y + half)
+                if i != spine:
+                    rect("met4", x, y - LINK / 2, self.quad(spine, j)[0], y + LINK / 2)
+        x = self.quad(spine, 0)[0]
+        rect("met4", x - LINK / 2, self.quad(spine, 0)[1], x + LINK / 2, self.quad(spine, self.rows // 2 - 1)[1])
 
-    def unit(self, column, row):
-        return self.x0 + column * MIM_PITCH, self.y0 + row * MIM_PITCH
-
-    def row_y(self, row):
-        return self.y0 + row * MIM_PITCH + UNIT / 2
-
-    def column_x(self, column):
-        return self.x0 + column * MIM_PITCH + UNIT / 2
+    def quad(self, i, j):
+        """Centre of block (i, j), where four units meet."""
+        return (self.x0 + (2 * i + 1) * MIM_PITCH - MIM_SPACE / 2, self.y0 + (2 * j + 1) * MIM_PITCH - MIM_SPACE / 2)
 
 
 class Tank:
@@ -223,10 +268,10 @@ class Tank:
 
     NETS = {"cfp": ("tp", "tn"), "cfn": ("tn", "tp")}
 
-    def __init__(self, x0, y0):
-        counts = {name: MIM[name]["units"] for name in self.NETS}
-        self.columns = MIM["cfp"]["columns"]
-        assert MIM["cfn"]["columns"] == self.columns
+    def __init__(self, x0, y0, targets):
+        assert MIM["cf"]["units"] % 2 == 0
+        counts = {name: MIM["cf"]["units"] // 2 for name in self.NETS}
+        self.columns = MIM["cf"]["columns"]
         rows = {name: math.ceil(counts[name] / self.columns) for name in self.NETS}
         first, second = sorted(self.NETS, key=lambda name: -rows[name])
         assert rows[first] - rows[second] <= 1
@@ -238,14 +283,19 @@ class Tank:
         self.spine = {"tp": (self.left - PLATES - SPINE, self.left - PLATES),
                       "tn": (self.right + PLATES, self.right + PLATES + SPINE)}
 
-        # units, with a short top row pushed to the side of the riser that lands on it
+        # units, a short last row in the columns nearest the risers that land on its units
         remaining = dict(counts)
         self.units = []
         for row, name in enumerate(self.order):
             n = min(self.columns, remaining[name])
             remaining[name] -= n
-            start = self.columns - n if row == len(self.order) - 1 and self.NETS[name][0] == "tn" else 0
-            self.units.append([self.offset(row) + k * MIM_PITCH for k in range(start, start + n)])
+            columns = range(n)
+            if row == len(self.order) - 1:
+                centres = [self.offset(row) + k * MIM_PITCH + UNIT / 2 for k in range(self.columns)]
+                wanted = [centres.index(nearest(centres, x)) for x in targets[self.NETS[name][0]]]
+                spare = sorted(set(range(self.columns)) - set(wanted))
+                columns = sorted((list(dict.fromkeys(wanted)) + spare)[:n])
+            self.units.append([self.offset(row) + k * MIM_PITCH for k in columns])
             for x in self.units[row]:
                 rect("capm", x, self.row_y(row), x + UNIT, self.row_y(row) + UNIT)
 
@@ -327,31 +377,94 @@ def nearest(centres, value):
 
 
 def main(path):
-    left, right = Side(-1), Side(1)
-    sides = (left, right)
+    sides = (Side(-1), Side(1))
     inner = 1.0
 
-    # placement from the vdd rail up to the vss rail
-    vdd_tap = 0.4
-    y_mp = vdd_tap + 0.41 + 0.34
-    mp = [Mos(side, "mp", inner, y_mp, "top", ("low", "high"), rail=vdd_tap) for side in sides]
-    span = (MIM["cfp"]["columns"] - 0.5) * MIM_PITCH + UNIT + 2 * (PLATE + PLATES + SPINE)
-    tank = Tank(-span / 2 + SPINE + PLATES + PLATE, mp[0].bar[1] + 1.67)
-    y_mn = tank.y1 + CLEAR + 0.1 - 0.3
-    mn = [Mos(side, "mn", inner, y_mn, "top", ("high", "low")) for side in sides]
-    y_mt = mn[0].bar[1] + 0.3 + 0.04 + GATE_GAP + 0.33
-    vss_tap = y_mt + grid(MOS["mt"]["w"] / MOS["mt"]["nf"]) + 0.35
-    mt = [Mos(side, "mt", inner, y_mt, "bottom", ("high", "low"), rail=vss_tap + 0.2) for side in sides]
+    def rise(side, net, u, pad, low, row, width=RISER):
+        """From a pad on layer low into a tank row, on met3 to a plate of the same net or on met4 to a unit."""
+        x1, x2 = sorted((side.s * (u - width / 2), side.s * (u + width / 2)))
+        start = pad[0] if pad[1] < tank.row_y(row) else pad[1]
+        if tank.net(row, "met3") == net:
+            stack(x1, pad[0], x2, pad[1], low, "met3")
+            tank.plate(x1, x2, start, row)
+        else:
+            stack(x1, pad[0], x2, pad[1], low, "met4")
+            tank.reach(x1, x2, start, row)
 
-    # c1 beside the tank capacitor, c2 above it
-    strap = (max(mn[0].u1, mt[0].u1) + 0.3, max(mn[0].u1, mt[0].u1) + 1.1)
-    c1_u = max(span / 2, mp[0].u1 + 0.18, strap[1]) + ARRAY_GAP
+    # pmos pair: gates of a on top and of b below, so each met1 line joins one net's gates and drains
+    vdd_tap = 0.4
+    y_mp = vdd_tap + 0.51 + 0.5 + FAR_GAP + BAR
+    middle = y_mp + grid(MOS["mp"]["w"] / MOS["mp"]["nf"]) / 2
+    vdd_bus = (middle - 0.35, middle + 0.35)
+
+    def mp_metal(row, what, net):
+        if what == "source":
+            return vdd_bus, vdd_bus
+        if row.nets["a"]["drain"] == net:
+            return (row.low, vdd_bus[0] - 0.2), (row.bars["bottom"][0], vdd_bus[0] - 0.2)
+        return (vdd_bus[1] + 0.2, row.high), (vdd_bus[1] + 0.2, row.bars["top"][1])
+
+    mp = [Row(side, "mp", inner, y_mp, {"a": "top", "b": "bottom"}, mp_metal) for side in sides]
+    drop = (mp[0].u1 + 0.3, mp[0].u1 + 0.7)
+    gap_line = (0.2, 0.7)
+    for row in mp:
+        side = row.side
+        for where in ("top", "bottom"):
+            bar = row.bars[where]
+            start = gap_line[0] if where == "bottom" else inner
+            side.rect("met1", start, bar[0], row.u1 - SD / 2 + 0.13, bar[1])
+        side.rect("met2", inner, vdd_bus[0], drop[1], vdd_bus[1])
+        for c in row.centres("source", "vdd"):
+            side.cuts("via1", c - 0.13, vdd_bus[0], c + 0.13, vdd_bus[1])
+        side.rect("met2", drop[0], vdd_tap - 0.1, drop[1], vdd_bus[1])
+        side.cuts("via1", drop[0], vdd_tap - 0.1, drop[1], vdd_tap + 0.51)
+
+    span = (MIM["cf"]["columns"] - 0.5) * MIM_PITCH + UNIT + 2 * (PLATE + PLATES + SPINE)
+    strips, _, islands = placement("mn", inner)
+    targets = {"tp": [], "tn": []}
+    for side in sides:
+        nets = NETS["mn"] if side.s < 0 else NETS["mn"][::-1]
+        for island in islands:
+            drains = island_drains(strips, island)
+            net = nets[0 if drains[0][1] == "a" else 1]["drain"]
+            targets[net].append(side.s * (drains[0][0] + drains[-1][0]) / 2)
+    tank = Tank(-span / 2 + SPINE + PLATES + PLATE, mp[0].bars["top"][1] + 1.67, targets)
+
+    # colpitts pair: drains down to one met1 line an island, sources up to two met2 tracks
+    y_mn = tank.y1 + CLEAR + 0.1 + 1.0
+    mn_middle = y_mn + grid(MOS["mn"]["w"] / MOS["mn"]["nf"]) / 2
+    mn_tracks = {"sp": (mn_middle + 0.05, mn_middle + 0.05 + TRACK), "sn": (mn_middle + 0.95, mn_middle + 0.95 + TRACK)}
+    mn_line = (y_mn - 0.6, y_mn - 0.27)
+
+    def mn_metal(row, what, net):
+        if what == "source":
+            return mn_tracks[net], mn_tracks[net]
+        return (row.low, mn_middle - 0.3), (mn_line[0], mn_middle - 0.3)
+
+    mn = [Row(side, "mn", inner, y_mn, {"a": "top", "b": "top"}, mn_metal) for side in sides]
+
+    # tails: gates below, sources up to the vss rail, drains to two met2 tracks
+    y_mt = mn[0].bars["top"][1] + BAR_SPACE + GATE_GAP + BAR
+    mt_w = grid(MOS["mt"]["w"] / MOS["mt"]["nf"])
+    vss_tap = y_mt + mt_w + 0.35
+    mt_tracks = {"sp": (y_mt + 0.6, y_mt + 0.6 + TRACK), "sn": (y_mt + 1.5, y_mt + 1.5 + TRACK)}
+
+    def mt_metal(row, what, net):
+        if what == "drain":
+            return mt_tracks[net], mt_tracks[net]
+        return (mt_tracks["sn"][1] + 0.4, row.high), (mt_tracks["sn"][1] + 0.4, vss_tap + 0.2)
+
+    mt = [Row(side, "mt", inner, y_mt, {"a": "bottom", "b": "bottom"}, mt_metal) for side in sides]
+
+    # side arrays: c1 beside the tank capacitor, c2 above it
+    outer = max(mn[0].u1, mt[0].u1)
+    strap = (outer + 0.4, outer + 1.2)
+    c1_u = max(span / 2, mp[0].u1 + 0.18, drop[1] + 0.3, strap[1]) + ARRAY_GAP
     c1_width = MIM["c1"]["columns"] * MIM_PITCH - MIM_SPACE
-    # the side arrays rise when the middle column outgrows them, so that cm stays along the top edge
     rows = sum(math.ceil(MIM[name]["units"] / MIM[name]["columns"]) for name in ("c1", "c2"))
     stack_height = rows * MIM_PITCH - 2 * MIM_SPACE + JUNCTION + PLATE + 1.0
     c1_y = max(PLATE, vss_tap + 0.41 + 0.125 + 0.1 - stack_height)
-    spines = [MIM["c1"]["columns"] - 1 - MIM["c1"]["columns"] // 2, MIM["c1"]["columns"] // 2]
+    spines = [MIM["c1"]["columns"] // 2 - 1, 0]
     c1 = [Mim("c1", -c1_u - c1_width, c1_y, spines[0]), Mim("c1", c1_u, c1_y, spines[1])]
     c2_y = c1[0].y1 + JUNCTION
     c2 = [Mim("c2", -c1_u - c1_width, c2_y, spines[0]), Mim("c2", c1_u, c2_y, spines[1])]
@@ -359,116 +472,100 @@ def main(path):
     height = c2[0].y1 + PLATE + 1.0
 
     # wells, taps and rails
-    for transistor in mp:
-        side = transistor.side
-        side.rect("nwell", inner - 0.18, vdd_tap - 0.18, transistor.u1 + 0.18, y_mp + transistor.w + 0.18)
-    for transistor in mp:
-        ends = sorted(transistor.side.s * u for u in (inner, transistor.u1))
-        tap("nsdm", ends[0], vdd_tap, ends[1], vdd_tap + 0.41)
-    rect("met1", -mp[0].u1, vdd_tap - 0.1, mp[1].u1, vdd_tap + 0.51)
+    rect("nwell", -mp[0].u1 - 0.18, vdd_tap - 0.18, mp[1].u1 + 0.18, mp[0].y1 + 0.18)
+    tap("nsdm", -mp[0].u1, vdd_tap, mp[1].u1, vdd_tap + 0.41)
+    rect("met1", -drop[1], vdd_tap - 0.1, drop[1], vdd_tap + 0.51)
     tap("psdm", -mt[0].u1, vss_tap, mt[1].u1, vss_tap + 0.41)
     rect("met1", -mt[0].u1, vss_tap - 0.1, mt[1].u1, vss_tap + 0.51)
 
-    # vg and vbn gate bars, joined across the axis
-    for transistor in mn + mt:
-        transistor.gate(0, 0)
-    # pmos drains and the tp and tn ports
-    mp_bus = (y_mp + mp[0].w - 0.3 - BUS, y_mp + mp[0].w - 0.3)
-    for transistor in mp:
-        transistor.bus(1, *mp_bus)
-    nets = {-1: "tp", 1: "tn"}
+    # pmos lines into the tank: the top line straight up, the bottom line up the axis gap
+    nets = {-1: ("tn", "tp"), 1: ("tp", "tn")}
+    top_bar = mp[0].bars["top"]
+    bottom_bar = mp[0].bars["bottom"]
+    pad = (top_bar[0] - 0.2, top_bar[1])
+    units = [abs(x + UNIT / 2) for x in tank.units[0] if x + UNIT / 2 > 0]
+    rise_u = nearest(units, (mp[1].u0 + mp[1].u1) / 2)
+    for row in mp:
+        side = row.side
+        upper, lower = nets[side.s]
+        rise(side, upper, rise_u, pad, "met1", 0)
+        side.rect("met2", gap_line[0], bottom_bar[0], gap_line[1], pad[1])
+        side.cuts("via1", gap_line[0], bottom_bar[0], gap_line[1], bottom_bar[1])
+        rise(side, lower, sum(gap_line) / 2, pad, "met2", 0, width=gap_line[1] - gap_line[0])
 
-    def rise(side, net, u, pad, low, row, high="met3"):
-        """From a pad on layer low into a tank row, on met3 to a plate of the same net or on met4 to a unit."""
-        x1, x2 = sorted((side.s * (u - RISER / 2), side.s * (u + RISER / 2)))
-        start = pad[0] if pad[1] < tank.row_y(row) else pad[1]
-        if tank.net(row, "met3") == net:
-            stack(x1, pad[0], x2, pad[1], low, high)
-            tank.plate(x1, x2, start, row)
-        else:
-            stack(x1, pad[0], x2, pad[1], low, "met4")
-            tank.reach(x1, x2, start, row)
-
-    def place(transistor, row):
-        """Riser offset over a drain bus, under a unit of the row on the side whose riser is met4."""
-        side = next(side for side in sides if tank.net(row, "met4") == nets[side.s])
-        units = [abs(x + UNIT / 2) for x in tank.units[row] if (x + UNIT / 2) * side.s > 0]
-        ends = (transistor.strip(1) - 0.13 + RISER / 2, transistor.strip(transistor.nf - 1) + 0.13 - RISER / 2)
-        u = nearest(units, sum(ends) / 2) if units else sum(ends) / 2
-        return min(max(u, ends[0]), ends[1])
-
-    u = place(mp[0], 0)
-    port = (u - RISER / 2, u + RISER / 2)
-    for side in sides:
-        side.rect("met4", port[0], 0, port[1], mp_bus[1])
-        rise(side, nets[side.s], u, mp_bus, "met2", 0, high="met4")
-
-    # cross-coupled gates
-    # the risers stand under the unit of row 0 nearest the pmos edge that clears the drain riser, inside the tank,
-    # because a riser beyond the tank misses the plate it lands on and comes too close to the c1 array
-    side = next(side for side in sides if tank.net(0, "met4") == nets[-side.s])
-    units = [abs(x + UNIT / 2) for x in tank.units[0] if (x + UNIT / 2) * side.s > 0]
-    clear = [c for c in units if abs(c - u) >= RISER + 0.3 and c - RISER / 2 >= inner]
-    gate_u = nearest(clear, mp[0].u1)
-    gate_pad = (mp[0].bar[0] - 0.085, mp[0].bar[1] + 0.085)
-    for transistor in mp:
-        transistor.gate(inner, gate_u + RISER / 2)
-    for side in sides:
-        rise(side, nets[-side.s], gate_u, gate_pad, "met1", 0)
-
-    # colpitts drains
-    mn_bus = (y_mn + 0.3, y_mn + 0.3 + BUS)
-    for transistor in mn:
-        transistor.bus(1, *mn_bus)
+    # colpitts drains: one line and one riser an island
     last = len(tank.order) - 1
-    u = place(mn[0], last)
-    for side in sides:
-        rise(side, nets[side.s], u, mn_bus, "met2", last)
+    for row in mn:
+        side = row.side
+        for island in row.islands:
+            drains = [c for c, _ in island_drains(row.strips, island)]
+            role = island_drains(row.strips, island)[0][1]
+            side.rect("met1", drains[0] - 0.13, mn_line[0], drains[-1] + 0.13, mn_line[1])
+            net = row.nets[role]["drain"]
+            centre = (drains[0] + drains[-1]) / 2
+            if tank.net(last, "met4") == net:
+                units = [side.s * (x + UNIT / 2) for x in tank.units[last]]
+                centre = min(max(nearest(units, centre), drains[0]), drains[-1])
+            pad = (mn_line[0] - 0.45, mn_line[1])
+            side.rect("met1", centre - 0.4, pad[0], centre + 0.4, pad[1])
+            rise(side, net, centre, pad, "met1", last, width=0.8)
 
-    # sp and sn
-    mn_source = (y_mn + mn[0].w - 0.3 - BUS, y_mn + mn[0].w - 0.3)
-    mt_drain = (y_mt + 0.3, y_mt + 0.3 + BUS)
-    row = nearest([c2[1].row_y(r) for r in range(c2[1].rows)], (mn_source[0] + mt_drain[1]) / 2)
-    node = (row - 0.5, row + 0.5)
-    for n, side in enumerate(sides):
-        mn[n].bus(0, *mn_source, u_to=strap[1])
-        mt[n].bus(1, *mt_drain, u_to=strap[1])
-        side.rect("met2", strap[0], min(mn_source[0], node[0]), strap[1], max(mt_drain[1], node[1]))
-        side.stack(strap[0], node[0], strap[1], node[1], "met2", "met4")
-        side.rect("met4", strap[0], node[0], c1_u + 0.5, node[1])
+    # sp and sn tracks across both halves, a strap at each outer end down to the node of c1 and c2
+    node = nearest([c2[1].quad(0, j)[1] for j in range(c2[1].rows // 2)], mn_tracks["sp"][0])
+    for net, side in (("sp", sides[0]), ("sn", sides[1])):
+        for rows, tracks, what in ((mn, mn_tracks, "source"), (mt, mt_tracks, "drain")):
+            far = next(row for row in rows if row.side is not side)
+            rect("met2", side.s * strap[1], tracks[net][0], -side.s * (far.centres(what, net)[-1] + 0.13), tracks[net][1])
+            for row in rows:
+                for c in row.centres(what, net):
+                    row.side.cuts("via1", c - 0.13, tracks[net][0], c + 0.13, tracks[net][1])
+            side.cuts("via2", strap[0], tracks[net][0], strap[1], tracks[net][1])
+        side.rect("met3", strap[0], node - 0.4, strap[1], mt_tracks[net][1])
+        side.cuts("via3", strap[0], node - 0.4, strap[1], node + 0.4)
+        side.rect("met4", strap[0], node - 0.4, strap[1], node + 0.4)
+        array = c2[0] if side.s < 0 else c2[1]
+        side.rect("met4", strap[0], node - LINK / 2, abs(array.quad(array.spine, 0)[0]), node + LINK / 2)
 
-    # c1 top plates to the tank spines, one met4 line each
-    y = nearest([c1[0].row_y(r) for r in range(c1[0].rows)], tank.middle())
-    for net in ("tp", "tn"):
+    # c1 top plates to the tank spines
+    y = nearest([c1[1].quad(0, j)[1] for j in range(c1[1].rows // 2)], tank.middle())
+    for net, array in (("tp", c1[0]), ("tn", c1[1])):
+        x = sum(tank.spine[net]) / 2
+        low, high = tank.spine_rows(net)
+        rect("met3", tank.spine[net][0], min(low, y - 0.4), tank.spine[net][1], max(high, y + 0.4))
         tank.pad(net, y)
-    rect("met4", c1[0].x1 - PLATE - LINE, y - LINE / 2, sum(tank.spine["tp"]) / 2, y + LINE / 2)
-    rect("met4", sum(tank.spine["tn"]) / 2, y - LINE / 2, c1[1].x0 + PLATE + LINE, y + LINE / 2)
+        rect("met4", array.quad(array.spine, 0)[0], y - LINK / 2, x, y + LINK / 2)
 
     # c1 bottom plates to c2 top plates
     for lower, upper in zip(c1, c2):
-        x, y = upper.spine, lower.y1 + PLATE
-        rect("met3", x - 1.2, y - PLATE, x + 1.2, y + 0.94)
-        cuts("via3", x - 1.0, y + 0.3, x + 1.0, y + 0.94)
-        rect("met4", x - 1.0, y + 0.3, x + 1.0, y + 1.3)
-        rect("met4", x - LINE / 2, y + 1.3, x + LINE / 2, upper.row_y(0))
+        x, y = upper.quad(upper.spine, 0)
+        rect("met3", x - 0.4, lower.y1, x + 0.4, lower.y1 + PLATE + 0.5)
+        cuts("via3", x - 0.4, lower.y1 + PLATE + 0.1, x + 0.4, lower.y1 + PLATE + 0.5)
+        rect("met4", x - 0.4, lower.y1 + PLATE + 0.035, x + 0.4, lower.y1 + PLATE + 0.565)
+        rect("met4", x - LINK / 2, lower.y1 + PLATE + 0.035, x + LINK / 2, y)
 
     # cm along the top edge
     rect("met3", -edge, c2[0].y1 + PLATE, edge, height)
 
-    # vg and vbn to the top edge
-    vg = (-0.45, -0.15)
-    vbn = (0.15, 0.45)
-    rect("met2", vg[0], mn[0].bar[0], vg[1], height)
-    cuts("via1", vg[0] - 0.085, mn[0].bar[0], vg[1] + 0.085, mn[0].bar[1])
-    rect("met2", vbn[0], mt[0].bar[0], vbn[1], height)
-    cuts("via1", vbn[0] - 0.085, mt[0].bar[0], vbn[1] + 0.085, mt[0].bar[1])
+    # vg and vbn: bars joined across the axis, met3 past the tracks, met2 under cm to the top edge
+    mn_bar = mn[0].bars["top"]
+    mt_bar = mt[0].bars["bottom"]
+    rect("met1", -inner - SD, mn_bar[0], inner + SD, mn_bar[1])
+    rect("met1", -inner - SD, mt_bar[0], inner + SD, mt_bar[1])
+    turn = mt_tracks["sn"][1] + 0.6
+    for (x1, x2), bar in (((-0.85, -0.5), mn_bar), ((0.5, 0.85), mt_bar)):
+        cuts("via1", x1, bar[0], x2, bar[1])
+        rect("met2", x1 - 0.05, bar[0] - 0.05, x2 + 0.05, bar[1] + 0.05)
+        cuts("via2", x1 - 0.05, bar[0] - 0.05, x2 + 0.05, bar[1] + 0.05)
+        rect("met3", x1 - 0.05, bar[0] - 0.05, x2 + 0.05, turn + 0.45)
+        cuts("via2", x1 - 0.05, turn, x2 + 0.05, turn + 0.45)
+        rect("met2", x1 - 0.05, turn, x2 + 0.05, height)
 
     # ports
-    label("met4", "tp", -sum(port) / 2, 0.25)
-    label("met4", "tn", sum(port) / 2, 0.25)
+    label("met2", "tp", -sum(gap_line) / 2, bottom_bar[0] + 0.1)
+    label("met2", "tn", sum(gap_line) / 2, bottom_bar[0] + 0.1)
     label("met3", "cm", 0, height - 0.5)
-    label("met2", "vg", (vg[0] + vg[1]) / 2, height - 0.2)
-    label("met2", "vbn", (vbn[0] + vbn[1]) / 2, height - 0.2)
+    label("met2", "vg", -0.675, height - 0.2)
+    label("met2", "vbn", 0.675, height - 0.2)
     label("met1", "vdd", 0, vdd_tap + 0.2)
     label("met1", "vss", 0, vss_tap + 0.2)
 
