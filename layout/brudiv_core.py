@@ -145,7 +145,7 @@ class Row:
 
     Every unit is two fingers about one drain strip. The pmos and tail pairs share their source strips
     along the whole half; a colpitts unit shares its sources only with units of its own device, so the
-    diffusion breaks where the device changes. Each strip carries licon and li over its whole width, and
+    diffusion breaks where the device changes. Each strip carries licon and li over the whole finger width, and
     mcon and met1 only where metal asks for them, so that a met2 track crosses other nets on li alone.
     """
 
