@@ -25,6 +25,7 @@ rd4 d4_level d4 {r_pin}
 
 .control
 let capacitance_ff = vector(32)
+let conductance_us = vector(32)
 let code = 0
 while code < 32
   let b0 = code % 2
@@ -40,19 +41,35 @@ while code < 32
   reset
   ac lin 1 2.4g 2.4g
   let capacitance_ff[code] = 1e15 * imag(1 / (v(tp) - v(tn))) / (2 * pi * 2.4g)
+  let conductance_us[code] = 1e6 * real(1 / (v(tp) - v(tn)))
   destroy
   let code = code + 1
 end
 let steps_ff = capacitance_ff[1,31] - capacitance_ff[0,30]
 let min_step_ff = vecmin(steps_ff)
 let max_step_ff = vecmax(steps_ff)
+let step_ratio = max_step_ff / min_step_ff
 let code0_ff = capacitance_ff[0]
 let code31_ff = capacitance_ff[31]
-print capacitance_ff
+let code0_us = conductance_us[0]
+let code31_us = conductance_us[31]
+
+* each bit's rise from code 0 over its units
+let unit0_ff = capacitance_ff[1] - code0_ff
+let unit1_ff = (capacitance_ff[2] - code0_ff) / 2
+let unit2_ff = (capacitance_ff[4] - code0_ff) / 4
+let unit3_ff = (capacitance_ff[8] - code0_ff) / 8
+let unit4_ff = (capacitance_ff[16] - code0_ff) / 16
+
+print capacitance_ff conductance_us
 print min_step_ff
 print max_step_ff
+print step_ratio
 print code0_ff
 print code31_ff
+print code0_us
+print code31_us
+print unit0_ff unit1_ff unit2_ff unit3_ff unit4_ff
 .endc
 
 .end

@@ -1,65 +1,59 @@
 .subckt brudiv_trim tp tn d0 d1 d2 d3 d4 vdd vss
 
-* Pin c1 of the mim cell is the met3 bottom plate. It is placed on the tank side so that its
-* substrate load adds to the fixed tank capacitance and not to the switch node.
+* Bit k is 2^k identical tiles with their nodes joined: one unit from tp to x, a switch from x
+* to y, one unit from y to tn, and a pass device on each of x and y. Every part on a switch
+* node, its wiring included, comes with the tile, so the carries stay binary.
+* Pin c1 of the mim cell is the met3 bottom plate, on the tank side, so that its substrate load
+* adds to the fixed tank capacitance and not to the switch node.
 * m scales the capacitance while mult only scales the mismatch term, so arrays set both.
-* Every part on a switch node (switch, pull-down, bias resistor area, wire) grows with the
-* bit's units, so the node's own capacitance stays a fixed share of the bit and the carries
-* stay binary. The bias resistors keep 20 to 80 kohm, far above the reactance of their bit.
+* The pass devices have their gates on vdd and their drains on d_kb. They pull an on bit's nodes
+* to ground, and charge an off bit's nodes to about vdd - Vt, where they are held by the
+* device in subthreshold. That holder loads the tank far less than a resistor or a long pfet
+* of the same settling time, whose channel or body capacitance would sit on the node.
 
-* bit 0, 1 unit
+* bit 0, 1 tile
 XC0P x0 tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=1 mult=1 ; one cell per unit, the edge term cancels in the trim ratio
 XC0N y0 tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=1 mult=1
-XS0 x0 d0 y0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 6 um per unit, on-bit q near 50
-XR0X x0 d0b vss sky130_fd_pr__res_high_po W=0.35 L=40 ; 41 kohm, holds an off switch's nodes high
-XR0Y y0 d0b vss sky130_fd_pr__res_high_po W=0.35 L=40
-XP0X x0 d0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; turn-on pull-down, the resistor alone takes 16 ns on bit 4
-XP0Y y0 d0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI0P d0b d0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter, loaded by the bias resistors only
-XI0N d0b d0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS0 x0 d0 y0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.8 nf=3 ad=1.024 as=1.024 pd=7.68 ps=7.68 ; 4.8 um a tile, limited by its off-state capacitance at code 0 (on-tile q near 35)
+XH0X d0b vdd x0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46 ; minimum width, still pulls an on tile's nodes down in about 0.1 ns
+XH0Y d0b vdd y0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.0693 as=0.1302 pd=0.75 ps=1.46
+XI0P d0b d0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2604 as=0.2604 pd=2.3 ps=2.3 ; charges the pass drains of the bit's tiles, widened on the two largest bits
+XI0N d0b d0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1302 as=0.1302 pd=1.46 ps=1.46
 
-* bit 1, 2 units
+* bit 1, 2 tiles
 XC1P x1 tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=2 mult=2
 XC1N y1 tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=2 mult=2
-XS1 x1 d1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XR1X x1 d1b vss sky130_fd_pr__res_high_po W=0.35 L=80
-XR1Y y1 d1b vss sky130_fd_pr__res_high_po W=0.35 L=80
-XP1X x1 d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP1Y y1 d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI1P d1b d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI1N d1b d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1 x1 d1 y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=9.6 nf=6 ad=2.048 as=2.048 pd=15.36 ps=15.36
+XH1X d1b vdd x1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 ad=0.1386 as=0.2604 pd=1.5 ps=2.92
+XH1Y d1b vdd y1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 ad=0.1386 as=0.2604 pd=1.5 ps=2.92
+XI1P d1b d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2604 as=0.2604 pd=2.3 ps=2.3
+XI1N d1b d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1302 as=0.1302 pd=1.46 ps=1.46
 
-* bit 2, 4 units
+* bit 2, 4 tiles
 XC2P x2 tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=4 mult=4
 XC2N y2 tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=4 mult=4
-XS2 x2 d2 y2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-XR2X x2 d2b vss sky130_fd_pr__res_high_po W=0.69 L=80
-XR2Y y2 d2b vss sky130_fd_pr__res_high_po W=0.69 L=80
-XP2X x2 d2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP2Y y2 d2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XI2P d2b d2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI2N d2b d2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2 x2 d2 y2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=19.2 nf=12 ad=4.096 as=4.096 pd=30.72 ps=30.72
+XH2X d2b vdd x2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=4 ad=0.2772 as=0.5208 pd=3 ps=5.84
+XH2Y d2b vdd y2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=4 ad=0.2772 as=0.5208 pd=3 ps=5.84
+XI2P d2b d2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2604 as=0.2604 pd=2.3 ps=2.3
+XI2N d2b d2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1302 as=0.1302 pd=1.46 ps=1.46
 
-* bit 3, 8 units
+* bit 3, 8 tiles
 XC3P x3 tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=8 mult=8
 XC3N y3 tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=8 mult=8
-XS3 x3 d3 y3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-XR3X x3 d3b vss sky130_fd_pr__res_high_po W=0.69 L=160
-XR3Y y3 d3b vss sky130_fd_pr__res_high_po W=0.69 L=160
-XP3X x3 d3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-XP3Y y3 d3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-XI3P d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI3N d3b d3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 x3 d3 y3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=38.4 nf=24 ad=8.192 as=8.192 pd=61.44 ps=61.44
+XH3X d3b vdd x3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=8 ad=0.5544 as=1.0416 pd=6 ps=11.68
+XH3Y d3b vdd y3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=8 ad=0.5544 as=1.0416 pd=6 ps=11.68
+XI3P d3b d3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.5208 as=0.5208 pd=3.98 ps=3.98
+XI3N d3b d3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2604 as=0.2604 pd=2.3 ps=2.3
 
-* bit 4, 16 units
+* bit 4, 16 tiles
 XC4P x4 tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16
 XC4N y4 tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16
-XS4 x4 d4 y4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
-XR4X x4 d4b vss sky130_fd_pr__res_high_po W=1.41 L=160
-XR4Y y4 d4b vss sky130_fd_pr__res_high_po W=1.41 L=160
-XP4X x4 d4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
-XP4Y y4 d4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
-XI4P d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI4N d4b d4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4 x4 d4 y4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=76.8 nf=48 ad=16.384 as=16.384 pd=122.88 ps=122.88
+XH4X d4b vdd x4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=16 ad=1.1088 as=2.0832 pd=12 ps=23.36
+XH4Y d4b vdd y4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=16 ad=1.1088 as=2.0832 pd=12 ps=23.36
+XI4P d4b d4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=1.0416 as=1.0416 pd=7.34 ps=7.34
+XI4N d4b d4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.5208 as=0.5208 pd=3.98 ps=3.98
 
 .ends brudiv_trim
