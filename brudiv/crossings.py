@@ -12,7 +12,7 @@ CORNERS = ("slow_hot", "fast_hot_low_supply", "fast_cold_high_supply", "slow_low
 # the shortest bench of each block, with the figures that judge it
 BENCHES = {
     "startup": ("brudiv_core, brudiv_trim, brudiv_buf", ("t90_ns", "amplitude_mv", "swing_mvpp")),
-    "bank": ("brudiv_trim", ("min_step_ff", "code0_ff", "code31_ff")),
+    "bank": ("brudiv_trim", ("min_step_ff", "step_ratio", "code0_ff", "code31_ff", "code0_us")),
     "bias": ("brudiv_bias, brudiv_inj", ("bias_settle_ns", "injector_ma", "vbn_v")),
     "blocks": ("brudiv_inj, brudiv_bias", ("zvg_ohm", "ieff_ma")),
 }

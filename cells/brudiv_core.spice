@@ -13,13 +13,13 @@ XMT1 sp vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=
 XMT2 sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 
 * colpitts capacitors, unit mim cells
-XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16 ; c1 358 fF
-XC1N tn sn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16
-XC2P sp cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24 ; 2 c2 538 fF, feedback c1/(c1+2c2) = 0.4
-XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24
+XC1P tp sp sky130_fd_pr__cap_mim_m3_1 W=3.12 L=3.12 m=16 mult=16 ; c1 342 fF
+XC1N tn sn sky130_fd_pr__cap_mim_m3_1 W=3.12 L=3.12 m=16 mult=16
+XC2P sp cm sky130_fd_pr__cap_mim_m3_1 W=3.12 L=3.12 m=24 mult=24 ; 2 c2 513 fF, feedback c1/(c1+2c2) = 0.4
+XC2N sn cm sky130_fd_pr__cap_mim_m3_1 W=3.12 L=3.12 m=24 mult=24
 
 * fixed tank capacitor, in two halves facing opposite ways so that tp and tn carry the same
 * bottom-plate load
-XCFP tp tn sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=8 mult=8 ; 16 units, 2.40 GHz near code 16 at tt with the drawn wiring
-XCFN tn tp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=8 mult=8
+XCFP tp tn sky130_fd_pr__cap_mim_m3_1 W=3.12 L=3.12 m=9 mult=9 ; 18 units, the trim ratio set between the step and range limits with 2.40 GHz near code 15 at tt
+XCFN tn tp sky130_fd_pr__cap_mim_m3_1 W=3.12 L=3.12 m=9 mult=9
 .ends brudiv_core

@@ -242,3 +242,111 @@ Found in the first cut's runs
        a source resistance, shorter procedure slots, the Adler-fitted edge
        search, and extracted netlists with their fingers joined.
      - the CPU table of the README
+
+Found in the drawn divider's runs
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The trim step was left out of reach with the carries at 1.26 times a
+       step. At slow the steps were 0.704 % at code 0 but 0.809 % and
+       0.820 % at the 7-to-8 and 15-to-16 carries, so the carries alone
+       cost the row.
+     - high
+     - The bank is drawn as identical per-unit tiles, so every part on a
+       switch node comes with the unit. The levers taken after that, and
+       their figures, are in ``doc/failures.rst``.
+     - ``trim_step`` and ``trim_range`` at every corner; the bank bench's
+       ``step_ratio`` at tt, slow and fast
+   * - U2
+     - The lock range at fast cleared its 3.8 % row by 0.017 %, and the
+       window's narrowest margin was 0.41 % of the edge at ff, 125 C,
+       1.62 V. Both fell with temperature at the fast process.
+     - medium
+     - The model's block runs named the injected quadrature current as the
+       factor. FIX_U2
+     - ``lockrange_worst`` at fast; the model's sweeps
+   * - U3
+     - The divider bench ran the production procedure at the corner's own
+       temperature and supply, so its rows ran a code that the 27 C trim
+       would not pick.
+     - medium
+     - The divider bench trims at 27 C and 1.8 V and prints the
+       procedure's temperature.
+     - ``divider`` bench at every corner (``procedure_temp_c``)
+   * - U4
+     - The datasheet said that the largest trim step missed 0.7 % at every
+       corner, while the same run gave 0.652 % at fast.
+     - low
+     - The datasheet's trim sentences give the run's figures corner by
+       corner.
+     - ``doc/datasheet.rst`` and the generated results
+   * - U5
+     - The cross-coupled and Colpitts pairs were drawn as mirrored halves,
+       so a gradient across the core became a pair offset.
+     - low
+     - The PMOS pair is interdigitated (abbaabbaabba a half, mirrored), the
+       Colpitts pair is common-centroid (aabbbbaa a half) and the tails are
+       interdigitated (abba a half).
+     - LVS of ``brudiv_core``; ``startup`` row at slow over 16 mismatch
+       samples
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At 3.5 nH the core does not start at slow: the small-signal loop gain
+       of about 1.4 at slow and -40 C and 1.15 at the hot crossing scales
+       with QωL and falls to about 1.0 and 0.8.
+     - high
+     - The inductance stays at 5 nH.
+     - ``startup`` row at slow over 16 samples; the hot crossing in
+       ``doc/crossings.rst``
+   * - V2
+     - Restoring that loop gain with a larger core lowers the impedance at
+       cm against the injector's load, so η falls and the lock-range rows
+       fail; a larger current at the same width grows the swing and lost
+       the 4.84 GHz edge at fast.
+     - high
+     - The core's current stays. The fast corner's margin comes from the
+       injector (U2).
+     - ``lockrange`` at every corner; ``power`` at tt
+   * - V3
+     - A lower inductance alone cannot bring the trim ratio's spread under
+       the 1.147 that the step and range rows allow together.
+     - high
+     - The step's composition is the last lever. The kit's vpp cells move
+       with the capacitance corner and cannot serve as its non-MIM part.
+     - ``trim_step`` and ``trim_range`` at slow and fast
+   * - V4
+     - Identical tiles that each carry bit 0's fixed load widen the spread.
+     - high
+     - Each tile's switch node carries 1.6 fF to ground and lines against
+       the 2.5 fF of the old bit 0, and the bank's code-0 capacitance is no
+       higher than before (83.97 against 84.88 fF at tt).
+     - the bank bench at tt and both capacitance corners; trim rows
+   * - V5
+     - Tiles copying bit 0's 41 kΩ holders would add about 0.2 mS of loss at
+       the low codes and slow the start-up to about 50 ns.
+     - medium
+     - An off tile's nodes are held by a minimum nfet in subthreshold, so
+       the bank's loss at code 0 falls from 62 to 6.3 µS at tt.
+     - ``startup`` row at slow over 16 samples; the bank bench's
+       conductance at code 0

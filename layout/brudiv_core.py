@@ -12,9 +12,9 @@ MOS = {
 MIM = {
     "c1": {"units": 16, "columns": 4},
     "c2": {"units": 24, "columns": 4},
-    "cf": {"units": 16, "columns": 5},
+    "cf": {"units": 18, "columns": 5},
 }
-UNIT = 3.2
+UNIT = 3.12
 
 # drain units of each half row from the axis outwards: a is the device whose drain is on the half's own
 # side (tp or sp on the left), b the other one; the right half is the mirror image with a and b swapped

@@ -4,9 +4,9 @@ import klayout.db as db
 
 # tiles of each bit, placed from the left; a tile is one unit a side, its switch and its pass pair
 TILES = {4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
-UNIT = 3.2
+UNIT = 3.12
 # switch finger width and fingers, and pass width
-SWITCH = (1.6, 3)
+SWITCH = (1.61, 3)
 PASS = 0.42
 # inverter nfet width of each bit, its pfet twice as wide
 INVERTERS = {0: 0.42, 1: 0.42, 2: 0.42, 3: 0.84, 4: 1.68}
