@@ -21,16 +21,16 @@ rd4 code_high d4 {r_pin}
 
 .control
 save v(vdd) v(en) v(xdut.vbn) v(xdut.vbi) v(xdut.xinj.gi) @m.xdut.xinj.xmi.msky130_fd_pr__nfet_01v8[id]
-tran 5p 40n 0 5p
+tran 5p 30n 0 5p
 
-* each bias against its value 25 to 35 ns after en; vbi, a pmos gate, falls from vdd
+* each bias against its value 17 to 25 ns after en; vbi, a pmos gate, falls from vdd
 let half = v(vdd)[0] / 2
 let supply = v(vdd)[0]
 meas tran t_enable when v(en)=$&half rise=1
-meas tran vbn_final avg v(xdut.vbn) from=30n to=40n
-meas tran vbi_final avg v(xdut.vbi) from=30n to=40n
-meas tran gi_final avg v(xdut.xinj.gi) from=30n to=40n
-meas tran injector_a avg @m.xdut.xinj.xmi.msky130_fd_pr__nfet_01v8[id] from=30n to=40n
+meas tran vbn_final avg v(xdut.vbn) from=22n to=30n
+meas tran vbi_final avg v(xdut.vbi) from=22n to=30n
+meas tran gi_final avg v(xdut.xinj.gi) from=22n to=30n
+meas tran injector_a avg @m.xdut.xinj.xmi.msky130_fd_pr__nfet_01v8[id] from=22n to=30n
 let vbn_level = 0.95 * vbn_final
 let vbi_level = vbi_final + 0.05 * (supply - vbi_final)
 let gi_level = 0.95 * gi_final

@@ -26,14 +26,33 @@ XMRV vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=
 XMPN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails off with en low
 
 * injector reference, a pmos diode that the injector's load copies 1:24
-* The leg sinks 350 uA from vbi through a copy of the iref diode, with its switch on the source
-* side, and vbi is held at vdd while the injector is off.
+* Its 350 uA is sunk from vbi by a copy of the iref diode (100 uA) and a copy of the constant-gm
+* cell (250 uA at tt, more when hot), through one switch on the source side; vbi is held at vdd
+* while the injector is off.
 XMIV injon injb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIW injon injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRD vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; 1/24 of the injector load, same length
-XMSK vbi iref nsk vss sky130_fd_pr__nfet_01v8 L=0.5 W=56 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 ; 7x the iref diode, so that vbi settles within 2 ns of en
-XMSS nsk injon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMSK vbi iref nsk vss sky130_fd_pr__nfet_01v8 L=0.5 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; 1.75x the iref diode
+XMSC vbi gm1 nsk vss sky130_fd_pr__nfet_01v8 L=0.5 W=13 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16 ; 3.25x the cell's diode
+XMSS nsk injon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMPU vbi injon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* constant-gm cell, about 60 uA a branch at tt
+* Its current rises about 23 % from 27 to 125 C, so the injector's gm falls less when hot, where
+* the core converts less of the cm current into quadrature injection.
+XMCS ncs injb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMC3 pg pg ncs vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; wide, so that xmc2 stays saturated at slow cold
+XMC4 gm1 pg ncs vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMC1 gm1 gm1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, so that gm1 settles within a few ns
+XMC2 pg gm1 ncs2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4x xmc1
+XRC ncs2 vss vss sky130_fd_pr__res_high_po W=0.69 L=2.5 ; about 2.4 kohm sets the cell's gm
+
+* cell start-up: while gm1 is low, xmu3 pulls the pmos gates down, and once the cell runs xmu2
+* turns it off
+XMU1 sx vss ncs vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a few uA, weak against xmu2
+XMU2 sx gm1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3 pg sx vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; to vss, because a pmos and an nmos diode in series need 2 V at slow cold
+XMU4 pg injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pmos gates low while off, so the cell starts from above at en
 
 * colpitts gate bias, kept up while en is low so it needs no settling after en
 XRG1 vdd vg vss sky130_fd_pr__res_high_po W=0.69 L=29 ; about 50 uA into the replica
