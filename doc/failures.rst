@@ -221,6 +221,147 @@ wiring so that its fringe ends on the tank, which gave 9.60 to 12.06 fF
 0 against 0.64 fF a unit on bit 4), which needs a bank drawn as identical
 per-unit tiles.
 
+Trim step with binary carries
+-----------------------------
+
+After the three attempts above the step row was taken up again lever by lever.
+Every figure below is from the trim bench (``signoff sim signoff/brudiv.toml
+trim``) with the extracted core and bank, and from the bank bench
+(``signoff sim signoff/brudiv_trim.toml bank``), at the corner named. S is
+r0 at slow over the mean ratio at fast, where r0 = (f(0)/f(1))² − 1 and the
+mean ratio is ((f(0)/f(31))² − 1)/31. With binary carries the largest step is
+the one at code 0, so both rows can hold together only while S is at most
+1.163.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Lever and change
+     - Bank step ratio tt, slow, fast
+     - Largest step at slow, range at fast
+     - S
+   * - 4
+     - Binary carries. The bank is drawn as identical per-unit tiles (one
+       unit a side, a 4.8 µm switch, a minimum nfet pass device on each node
+       with its gate on vdd), and bit k is 2^k tiles.
+     - 1.012, 1.012, 1.013 (1.257, 1.266, 1.236 before)
+     - 0.762 % at code 0, 8.60 %
+     - 1.160
+   * - 5
+     - Less wiring on tp and tn. The core is redrawn with interdigitated
+       pairs and leaner side arrays, which takes tp and tn from 54.3 and 54.0
+       to 49.2 and 49.1 fF.
+     - as 4
+     - most of the saving was tp to sp, which reaches the tank through C1
+       and 2·C2 in series, so the tank moved by 0.5 fF and f(16) by 0.02 %
+     - 1.160
+   * - 6
+     - r re-centred with a larger MIM share of C0. Every tank MIM moves to a
+       3.12 µm unit and the fixed capacitor to 18 units, so that 2.40 GHz
+       stays near code 15 at tt while r falls by 8 %.
+     - 1.012, 1.012, 1.013
+     - 0.6998 %, 8.050 %
+     - 1.150
+   * - 7
+     - As 6 with the injector of the next section and 4.83 µm of switch a
+       tile, which moves r by −0.1 %.
+     - see the results
+     - 0.6982 %, 8.052 %
+     - 1.148
+
+The tiles leave each switch node with 1.64 fF to ground and lines, against
+2.5 fF on the old bit 0, and the bank's code-0 capacitance at 83.97 fF
+against 84.88 fF. An off tile's nodes are charged by the pass device to about
+vdd − Vt and held there in subthreshold, so the bank loads the tank with
+6.3 µS at code 0 against 62 µS with the old resistors. A long pfet holder was
+rejected because its channel would sit on the node (3.3 fF an off tile).
+
+Attempt 4 made the carries binary but not S. Runs with one change each in the
+extracted trim bench's netlist found why. An ideal lossless bank with the bank
+bench's exact capacitances gave S = 1.168, so the tiles are not the cause. The
+small-signal bank bench alone gives S = 1.120, and the running oscillator
+multiplies it by 1.036. At slow the steps read 1.5 % over the small-signal
+ones because of the inductor's series loss. At fast they read about 7 % under,
+because the PMOS pair is in triode at its peaks and its capacitance grows with
+the swing, and the swing at code 0 is the largest of the range (1.56 Vpp at
+fast, falling by half to code 31 as the inductor's series loss grows as 1/ω²).
+The old bank's 62 µS at code 0 had held that swing 5 % lower. A fixed
+18.8 kΩ across the tank brought S to 1.145 in the same runs, at the cost of
+53 µS at every code, which the start-up at slow would pay, so it was not
+drawn. The larger MIM share of attempt 6 was the lever that moved S, because
+C0 then follows the MIM corner more closely. Both rows are met at every corner
+with the extracted blocks, the step by 0.25 % of its limit and the range by
+0.65 %.
+
+Lock range falling with temperature at fast
+-------------------------------------------
+
+The drawn divider locked over only 3.817 % at fast (ff, 125 C, 1.98 V) against
+the 3.8 % row, and the model put the lock range at the fast process at 6.11 %
+at -40 C and 3.89 % at 125 C. The adler bench at the two temperatures, with
+the same code, named the factor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ff, 1.98 V
+     - I_inj (mA)
+     - Swing (V, differential peak)
+     - G (mS)
+     - Q
+     - η
+     - Model range
+   * - -40 C
+     - 0.395
+     - 0.577
+     - 1.383
+     - 9.31
+     - 0.495
+     - 6.11 %
+   * - 125 C
+     - 0.219
+     - 0.454
+     - 1.468
+     - 8.95
+     - 0.329
+     - 3.89 %
+
+The injected quadrature current falls to 0.555 of its cold value, while the
+lower swing alone would have raised η by 1.27. Held-tank runs split the fall
+into two parts of about the same size. The injector was biased at a held
+current, so its transconductance fell with the mobility (55 to 38 mS at about
+7 mA, velocity-saturated, so more current bought little), and the core turned
+a smaller share of the current at cm into quadrature injection (0.070 of it
+against 0.091 at -40 C). The 120 Ω load also took a quarter of the injector's
+4.8 GHz current at every corner.
+
+Trials on the model at fast, one change each, starting from 3.89 %: a 1.8 pF
+coupling capacitor 4.11 %, a third more injector current 4.13 %, a higher
+Colpitts gate bias no change, a PMOS current-source load 4.02 % at three
+quarters of the current. The design takes the last two in turn:
+
+1. The load is a 100 µm PMOS current source, which sends 0.92 of the drain's
+   4.8 GHz current into the core where the resistor sent 0.76, the injector's
+   gate is biased from its own drain through about 4 kΩ, and the coupling
+   capacitor is 1.8 pF. Lock range at fast 4.16 % (4.198 % in the model) at
+   less supply current than before.
+2. The injector's reference takes a share from a constant-gm cell, so its
+   current follows the mobility instead of holding still: 5.9 mA at tt,
+   4.0 mA at slow and -40 C, 8.7 mA at fast. Lock range at fast 4.217 %
+   (model 4.462 %), at tt 6.02 %, at slow 6.97 % at -40 C and 5.33 % at
+   125 C and 1.62 V, with 14.945 mW at tt. The cell has a zero-current
+   state, so its start-up device gets a bench and a row of its own
+   (``bias_startup``).
+
+The transistor range at fast grew less than the model's because the injection's
+mean pull moves the centre down as the injection grows. The model's window
+margin reaches 0.8 % at every corner and crossing but ff, 125 C, 1.62 V, where
+it rose from 0.41 % to 0.57 %. There the core turns only 0.056 of the cm
+current into quadrature injection, and closing the rest from the injector
+would need about a quarter more injected current, which its current buys back
+only in part at that point.
+
 Extracted netlists simulate slowly
 ----------------------------------
 
