@@ -26,9 +26,9 @@ XMRV vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=
 XMPN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails off with en low
 
 * injector reference, a pmos diode that the injector's load copies 1:24
-* Its 350 uA is sunk from vbi by a copy of the iref diode (100 uA) and a copy of the constant-gm
-* cell (250 uA at tt, more when hot), through one switch on the source side; vbi is held at vdd
-* while the injector is off.
+* About 300 uA at tt is sunk from vbi by a copy of the iref diode and a larger copy of the
+* constant-gm cell, through one switch on the source side, and vbi is held at vdd while the
+* injector is off.
 XMIV injon injb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIW injon injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRD vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; 1/24 of the injector load, same length
@@ -37,15 +37,15 @@ XMSC vbi gm1 nsk vss sky130_fd_pr__nfet_01v8 L=0.5 W=13 nf=2 ad=1.885 as=3.77 pd
 XMSS nsk injon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMPU vbi injon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* constant-gm cell, about 60 uA a branch at tt
-* Its current rises about 23 % from 27 to 125 C, so the injector's gm falls less when hot, where
+* constant-gm cell, about 70 uA a branch at tt
+* Its current rises about 60 % from -40 to 125 C, so the injector's gm falls less when hot, where
 * the core converts less of the cm current into quadrature injection.
 XMCS ncs injb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMC3 pg pg ncs vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; wide, so that xmc2 stays saturated at slow cold
 XMC4 gm1 pg ncs vdd sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XMC1 gm1 gm1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, so that gm1 settles within a few ns
 XMC2 pg gm1 ncs2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4x xmc1
-XRC ncs2 vss vss sky130_fd_pr__res_high_po W=0.69 L=2.5 ; about 2.4 kohm sets the cell's gm
+XRC ncs2 vss vss sky130_fd_pr__res_high_po W=0.69 L=2.5 ; about 1.7 kohm sets the cell's gm
 
 * cell start-up: while gm1 is low, xmu3 pulls the pmos gates down, and once the cell runs xmu2
 * turns it off

@@ -1,7 +1,7 @@
 .subckt brudiv_inj inj cm vbi vdd vss
 
 * ac coupling and self bias
-XCC inj gi sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=80 ; 1.8 pF, 7x the gate, so the gate keeps 0.9 of what a 0.9 pF coupling gave 0.77
+XCC inj gi sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=80 ; 1.8 pF, 7x the gate, for 8 % more gate swing than 0.9 pF
 XRF cm gi vss sky130_fd_pr__res_high_po W=0.35 L=3 ; about 4 kohm from the drain, so the injector sits at vds = vgs; 1.5 kohm loses 4 % of the gate swing to miller feedback
 
 * common-source injector on a current-source load
