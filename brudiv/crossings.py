@@ -14,6 +14,7 @@ BENCHES = {
     "startup": ("brudiv_core, brudiv_trim, brudiv_buf", ("t90_ns", "amplitude_mv", "swing_mvpp")),
     "bank": ("brudiv_trim", ("min_step_ff", "step_ratio", "code0_ff", "code31_ff", "code0_us")),
     "bias": ("brudiv_bias, brudiv_inj", ("bias_settle_ns", "injector_ma", "vbn_v")),
+    "bias_startup": ("brudiv_bias", ("cell_start_ua",)),
     "blocks": ("brudiv_inj, brudiv_bias", ("zvg_ohm", "ieff_ma")),
 }
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan)")

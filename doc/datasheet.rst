@@ -159,8 +159,9 @@ compare the Adler model below with transistor runs of the same bench. The
 corners are tt (27 C, 1.8 V), slow (ss, high resistance and capacitance, -40 C,
 1.62 V) and fast (ff, low resistance and capacitance, 125 C, 1.98 V). At the
 slow corner the lock range is searched at -40 C and again at 125 C and 1.62 V,
-and the smaller is reported. The largest trim step misses its 0.7 % limit at
-every corner and is listed as out of reach in ``signoff/pending``.
+and the smaller is reported. The largest trim step is 0.668 % at tt, 0.698 % at
+slow and 0.580 % at fast, each at the step from code 0 to code 1, and the range
+each way is 8.82, 9.15 and 8.05 %, so both trim rows hold at every corner.
 
 .. include:: results.rst
    :start-line: 3
@@ -223,27 +224,29 @@ Blocks
    * - Block
      - Contents
    * - brudiv_core (drawn)
-     - PMOS cross-coupled pair (120 µm each, each in its own n-well), NMOS
-       common-gate Colpitts pair (80 µm each), C1 of 16 units and 2·C2 of
-       24 units per side, a 16-unit fixed tank capacitor in two halves facing
-       opposite ways, and a 0.35 mA tail on each source
+     - PMOS cross-coupled pair (120 µm each, interdigitated in one n-well),
+       NMOS common-gate Colpitts pair (80 µm each, common-centroid), C1 of 16
+       units and 2·C2 of 24 units per side, an 18-unit fixed tank capacitor
+       in two halves facing opposite ways, and a 0.35 mA tail on each source
    * - brudiv_trim (drawn)
-     - five binary-weighted bits of 2^k MIM units on each side with an
-       nfet_01v8 switch of 6 µm per unit; an off bit's switch nodes sit at vdd
-       through a high-poly resistor whose area grows with the bit, and a
-       pull-down that also grows with the bit discharges them when it turns on
+     - five binary-weighted bits built from 31 identical tiles, bit k being
+       2^k of them; a tile holds one MIM unit from tp to its switch node, a
+       4.83 µm nfet_01v8 switch, one unit from its other node to tn, and a
+       minimum nfet on each node whose gate sits on vdd, which pulls an on
+       tile's nodes to ground and holds an off tile's nodes near vdd − Vt
    * - brudiv_ind
      - lumped 5 nH with 7.5 ohm series loss (Q 10 at 2.4 GHz), outside the
        drawn core
    * - brudiv_inj
-     - nfet_01v8 common-source stage of about 6 mA, gate AC-coupled through
-       0.9 pF and biased through 1 kilohm from vbi, 120 ohm high-poly load from
-       vdd to cm
+     - nfet_01v8 common-source stage of about 6 mA at tt on a 100 µm PMOS
+       current-source load, its gate AC-coupled through 1.8 pF and biased from
+       its own drain through about 4 kilohm
    * - brudiv_bias
-     - reference diode on iref, a PMOS mirror to a 200 µA tail diode (vbn) and
-       a 250 µA injector reference (vbi) with the enable switches between vdd
-       and the mirror sources, and the Colpitts gate bias vg with 2.1 pF of
-       MIM, which stays biased while en is low
+     - reference diode on iref, a PMOS mirror to a 200 µA tail diode (vbn),
+       the injector's PMOS reference diode (vbi) sunk by a copy of the iref
+       diode and a copy of a constant-gm cell with its start-up device, the
+       enable switches between vdd and the mirror sources, and the Colpitts
+       gate bias vg with 2.1 pF of MIM, which stays biased while en is low
    * - brudiv_buf
      - CML pair AC-coupled from the tank and biased from vg, 1.0 mA tail and
        high-poly loads
@@ -251,32 +254,42 @@ Blocks
      - 7-bit shift register, a bit counter that stops at 8, and the output
        register, in SystemVerilog
 
-Every tank capacitor is an array of one 3.2 µm by 3.2 µm cap_mim_m3_1 unit
+Every tank capacitor is an array of one 3.12 µm by 3.12 µm cap_mim_m3_1 unit
 cell, so the kit's edge term cancels in the trim ratio.
+
+The injector's current follows the constant-gm cell, so it is 5.9 mA at tt,
+about 4.0 mA at slow and -40 C and 8.7 mA at fast and 125 C. That holds the
+injector's transconductance as the mobility falls when hot, and is why the
+supply current moves so far between the corners (9.8 mW at slow, 22.6 mW at
+fast). Only the power at tt is a row of the specification.
 
 Layout
 ------
 
 .. figure:: brudiv_core.png
 
-   brudiv_core as drawn by ``layout/brudiv_core.py`` (59 µm by 43 µm, 2521 µm²):
-   the PMOS pair at the bottom, the split fixed capacitor in the middle, the
-   Colpitts pair and tails above it, the C1 and 2·C2 arrays on both sides.
+   brudiv_core as drawn by ``layout/brudiv_core.py`` (59 µm by 44 µm,
+   2605 µm²): the interdigitated PMOS pair at the bottom, the split fixed
+   capacitor in the middle, the common-centroid Colpitts pair and the tails
+   above it, the C1 and 2·C2 arrays on both sides.
 
 .. figure:: brudiv_trim.png
 
-   brudiv_trim as drawn by ``layout/brudiv_trim.py`` (5996 µm²): one bit a row,
-   bit 4 at the top, the tp and tn arrays mirrored about the switch column, and
-   the bias resistors at the sides.
+   brudiv_trim as drawn by ``layout/brudiv_trim.py`` (156 µm by 16 µm,
+   2478 µm²): the 31 tiles in one row, bit 4 at the left, the tp units above
+   the switch band and the tn units below it, and the five code inverters at
+   the left end.
 
 Known limits
 ------------
 
-- The largest trim step is 0.76 to 0.82 % against 0.7 %. After extraction the
-  trim ratio spreads by 1.18 from slow to fast, more than the 1.147 that the
-  step and range rows allow together, and the drawn bank's carries add up to
-  1.26 times a step. Three attempts are recorded in ``doc/failures.rst``, and
-  the range row is kept.
+- The trim rows hold with little to spare: the largest step at slow is
+  0.698 % against 0.7 % and the range at fast 8.05 % against 8 % (trim bench,
+  extracted). The trim ratio spreads by 1.148 from slow to fast against the
+  1.163 that the two rows allow together. ``doc/failures.rst`` records what
+  sets the spread.
+- The model's window margin at ff, 125 C, 1.62 V is 0.57 % of the 4.84 GHz
+  edge, under the 0.8 % that the design aims at; the window row is met there.
 - At the crossed corners ss, 125 C, 1.62 V and ff, 125 C, 1.98 V with high
   passives the free-running start-up is slower than 50 ns (``doc/crossings.rst``).
   The start-up row applies at slow and -40 C, and a locked start is seeded by
