@@ -3,7 +3,7 @@ Crossed corners
 
 Each block's shortest bench was run once at the crossings of process, supply,
 temperature and passives that the specification's ranges allow, beyond the three
-sign-off corners, by ``make crossings`` on 2026-12-20 at commit 06d7341.
+sign-off corners, by ``make crossings`` on 2026-12-20 at commit 52659dc.
 The drawn core and trim bank are simulated as extracted, the other blocks as schematics.
 This file is written by ``python3 -m brudiv.crossings``.
 
@@ -18,23 +18,23 @@ startup (brudiv_core, brudiv_trim, brudiv_buf)
      - amplitude_mv
      - swing_mvpp
    * - slow_hot
-     - 74.512
-     - 279.31
-     - 810.63
+     - failed: startup slow_hot: ngspice: error: the tank amplitude still moves by 4.00522 % over the last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/slow_hot/run.log
+     -
+     -
    * - fast_hot_low_supply
-     - 37.196
-     - 479.74
-     - 809.43
+     - 40.416
+     - 473.66
+     - 806.57
    * - fast_cold_high_supply
-     - 17.945
-     - 688.61
-     - 925.14
+     - 18.818
+     - 692.65
+     - 927.76
    * - slow_low_passives
-     - 19.126
-     - 592.39
-     - 831.26
+     - 20.026
+     - 594.43
+     - 831.17
    * - fast_high_passives
-     - failed: startup fast_high_passives: ngspice: error: the tank amplitude still moves by 8.47161 % over the last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/fast_high_passives/run.log
+     - failed: startup fast_high_passives: ngspice: error: the tank amplitude still moves by 19.4369 % over the last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/fast_high_passives/run.log
      -
      -
 
@@ -46,28 +46,40 @@ bank (brudiv_trim)
 
    * - Crossing
      - min_step_ff
+     - step_ratio
      - code0_ff
      - code31_ff
+     - code0_us
    * - slow_hot
-     - 11.305
-     - 90.043
-     - 456.21
+     - 11.446
+     - 1.013
+     - 88.689
+     - 445.45
+     - 9.0777
    * - fast_hot_low_supply
-     - 8.0232
-     - 81.06
-     - 339.08
+     - 8.14
+     - 1.0136
+     - 79.586
+     - 333.36
+     - 7.0169
    * - fast_cold_high_supply
-     - 8.0772
-     - 79.783
-     - 339.28
+     - 8.181
+     - 1.0132
+     - 78.468
+     - 333.66
+     - 6.392
    * - slow_low_passives
-     - 7.8483
-     - 85.121
-     - 339.19
+     - 7.968
+     - 1.0183
+     - 84.509
+     - 333.52
+     - 8.1838
    * - fast_high_passives
-     - 11.598
-     - 83.861
-     - 456.79
+     - 11.707
+     - 1.0101
+     - 81.859
+     - 446.35
+     - 7.1428
 
 bias (brudiv_bias, brudiv_inj)
 ------------------------------
@@ -80,25 +92,44 @@ bias (brudiv_bias, brudiv_inj)
      - injector_ma
      - vbn_v
    * - slow_hot
-     - 9.4242
-     - 5.7165
-     - 0.74978
+     - 6.093
+     - 5.372
+     - 0.75034
    * - fast_hot_low_supply
-     - 6.9504
-     - 6.2296
-     - 0.71559
+     - 4.9761
+     - 6.4844
+     - 0.71568
    * - fast_cold_high_supply
-     - 6.7586
-     - 7.0955
-     - 0.77211
+     - 4.5716
+     - 6.7151
+     - 0.77242
    * - slow_low_passives
-     - 7.5375
-     - 5.6324
-     - 0.80021
+     - 5.1069
+     - 4.7929
+     - 0.80037
    * - fast_high_passives
-     - 8.8422
-     - 6.7903
-     - 0.72161
+     - 4.6029
+     - 6.5521
+     - 0.72174
+
+bias_startup (brudiv_bias)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cell_start_ua
+   * - slow_hot
+     - 69.125
+   * - fast_hot_low_supply
+     - 99.784
+   * - fast_cold_high_supply
+     - 70.468
+   * - slow_low_passives
+     - 66.52
+   * - fast_high_passives
+     - 70.42
 
 blocks (brudiv_inj, brudiv_bias)
 --------------------------------
@@ -110,18 +141,18 @@ blocks (brudiv_inj, brudiv_bias)
      - zvg_ohm
      - ieff_ma
    * - slow_hot
-     - 12.145
-     - 0.15943
+     - 12.158
+     - 0.16567
    * - fast_hot_low_supply
-     - 16.603
-     - 0.19606
+     - 16.638
+     - 0.20683
    * - fast_cold_high_supply
-     - 16.597
-     - 0.20091
+     - 16.621
+     - 0.19253
    * - slow_low_passives
-     - 16.553
-     - 0.14427
+     - 16.586
+     - 0.14657
    * - fast_high_passives
-     - 12.156
-     - 0.22413
+     - 12.173
+     - 0.22722
 
