@@ -101,6 +101,12 @@ def record(results, revision, output):
           ["Corner", *(f"{temp} C, {vdd} V" for temp, vdd in SIGNOFF_POINTS)],
           [[corner, *(cell(results["margin", corner][0], _margin_key(temp, vdd), "") for temp, vdd in SIGNOFF_POINTS)]
            for corner in PROCESS_CORNERS + CROSSINGS])
+
+    failed = [(bench, corner, failure) for (bench, corner), (figures, failure) in results.items() if figures is None]
+    if failed:
+        lines.extend(["Failed runs", "-----------", "", "A run that fails gives no figure for any point of its table row.", ""])
+        lines.extend(f"- {bench} at {corner}: {failure}" for bench, corner, failure in failed)
+        lines.append("")
     output.write_text("\n".join(lines) + "\n")
 
 

@@ -24,6 +24,7 @@ SOURCES = {
     "trim": "transistors, extracted core and trim",
     "startup": "transistors, extracted core and trim",
     "bias": "transistors, schematic",
+    "bias_startup": "transistors, schematic",
     "model": "model against extracted transistors",
     "adler": "model from block runs of the extracted core and trim",
     "rtl": "RTL in Icarus",

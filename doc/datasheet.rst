@@ -186,15 +186,17 @@ at the same corner and code (``python3 -m brudiv.modelbench``):
 
 The code comes from the production procedure applied to the model's own tank
 line. At typical the ``model`` bench of the run named in the results gave
-Q 9.06, G 1.42 mS, V 0.520 V and I_inj 0.334 mA, so η is 0.451. The model's lock range
-of 5.58 % lies within 1 % of the 5.54 % that the same bench brackets on the
-transistors, and both choose code 16. Records too long for CI (the lock range
+Q 9.20, G 1.41 mS, V 0.533 V and I_inj 0.382 mA, so η is 0.510. The model's lock
+range of 6.45 % lies within 1 % of the 6.41 % that the same bench brackets on the
+transistors, and both choose code 15. Records too long for CI (the lock range
 against input amplitude and temperature, and the window margin at each corner
 and crossing) come from the model by ``make model-sweeps`` and are kept in
-``doc/model_sweeps.rst``. The sweeps put the window's narrowest margin at the
-fast process, 125 C and 1.62 V (0.41 % of the 4.84 GHz edge), and the lock
-range at 400 mVpp falls from 6.4 % at -40 C to 4.8 % at 125 C at the typical
-process.
+``doc/model_sweeps.rst``. The sweeps put the window's narrowest margin that they
+could take at tt, 125 C and 1.62 V (0.79 % of the 4.84 GHz edge), and the lock
+range at 400 mVpp falls from 7.5 % at -40 C to 5.6 % at 125 C at the typical
+process. At ff, 125 C and 1.62 V the free-running core at its code of 28 does
+not reach 90 % of its amplitude within 190 ns, so the model has no swing to work
+from there, while the window bench locks at that point on the transistors.
 
 .. figure:: lockrange_amplitude.png
 
@@ -288,8 +290,10 @@ Known limits
   extracted). The trim ratio spreads by 1.148 from slow to fast against the
   1.163 that the two rows allow together. ``doc/failures.rst`` records what
   sets the spread.
-- The model's window margin at ff, 125 C, 1.62 V is 0.57 % of the 4.84 GHz
-  edge, under the 0.8 % that the design aims at; the window row is met there.
+- The design aims at 0.8 % of window margin at every corner and crossing in
+  the model. It reads 0.79 % at tt, 125 C, 1.62 V, and at ff, 125 C, 1.62 V
+  the model has no free-running swing to work from (below). The window row is
+  met at both points on the transistors.
 - At the crossed corners ss, 125 C, 1.62 V and ff, 125 C, 1.98 V with high
   passives the free-running start-up is slower than 50 ns (``doc/crossings.rst``).
   The start-up row applies at slow and -40 C, and a locked start is seeded by

@@ -272,7 +272,11 @@ Found in the drawn divider's runs
        1.62 V. Both fell with temperature at the fast process.
      - medium
      - The model's block runs named the injected quadrature current as the
-       factor. FIX_U2
+       factor. The injector now works into a PMOS current-source load and
+       takes a constant-gm share in its reference, so its current rises when
+       hot. The lock range at fast rose from 3.82 to 4.22 % with the blocks
+       of the second revision and reads 4.93 % with the redrawn core and
+       trim bank.
      - ``lockrange_worst`` at fast; the model's sweeps
    * - U3
      - The divider bench ran the production procedure at the corner's own
@@ -340,13 +344,13 @@ Review of the third revision
      - high
      - Each tile's switch node carries 1.6 fF to ground and lines against
        the 2.5 fF of the old bit 0, and the bank's code-0 capacitance is no
-       higher than before (83.97 against 84.88 fF at tt).
+       higher than before (83.5 against 84.9 fF at tt).
      - the bank bench at tt and both capacitance corners; trim rows
    * - V5
      - Tiles copying bit 0's 41 kΩ holders would add about 0.2 mS of loss at
        the low codes and slow the start-up to about 50 ns.
      - medium
      - An off tile's nodes are held by a minimum nfet in subthreshold, so
-       the bank's loss at code 0 falls from 62 to 6.3 µS at tt.
+       the bank's loss at code 0 falls from 62 to 6.2 µS at tt.
      - ``startup`` row at slow over 16 samples; the bank bench's
        conductance at code 0

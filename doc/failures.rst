@@ -270,11 +270,12 @@ the one at code 0, so both rows can hold together only while S is at most
      - 0.6982 %, 8.052 %
      - 1.148
 
-The tiles leave each switch node with 1.64 fF to ground and lines, against
-2.5 fF on the old bit 0, and the bank's code-0 capacitance at 83.97 fF
-against 84.88 fF. An off tile's nodes are charged by the pass device to about
-vdd − Vt and held there in subthreshold, so the bank loads the tank with
-6.3 µS at code 0 against 62 µS with the old resistors. A long pfet holder was
+In attempt 4 the tiles leave each switch node with 1.64 fF to ground and
+lines, against 2.5 fF on the old bit 0, and the bank's code-0 capacitance at
+83.97 fF against 84.88 fF at tt. An off tile's nodes are charged by the pass
+device to about vdd − Vt and held there in subthreshold, so the bank loads the
+tank with 6.3 µS at code 0 against 62 µS with the old resistors (6.2 µS in the
+final bank). A long pfet holder was
 rejected because its channel would sit on the node (3.3 fF an off tile).
 
 Attempt 4 made the carries binary but not S. Runs with one change each in the
@@ -405,6 +406,20 @@ little excess gain once the devices' transconductance per current falls at
 lock within their 100 ns of settling because the injection seeds the
 oscillation. More tail current shortens the hot start-up, and the three
 attempts below show what it costs in the present design.
+
+With the tile bank, the re-centred trim and the new injector (commit
+9a0ea2d), the start-up bench at ss, 125 C, 1.62 V and at ff, 125 C, 1.98 V with
+high passives still grows by 4.0 % and 19 % over the last 8 ns of its 100 ns
+run, so both are slower than before, while 16 samples at slow and -40 C start
+within 27.7 to 31.6 ns. The model's sweep also found that at ff, 125 C and
+1.62 V the free-running core at the fast corner's code 28 does not reach 90 %
+of its amplitude within 190 ns, while the start-up bench at the same point with
+code 16 reaches it in 40.4 ns. The window bench locks at that point, because
+the injection seeds the oscillation. The on tiles of the high codes load the
+tank more than the old bank's bits did (159 µS against 130 µS at code 31 at tt
+in the bank bench), which is the likely cause. It was not run apart, and a
+wider switch would cost the trim range at fast (6 µm a tile gave 8.24 % with
+the 3.2 µm unit).
 
 Adler model three times short
 -----------------------------
