@@ -103,11 +103,16 @@ crossings`, `make model-sweeps` and the timing runs below. The earlier run of
 commit 614e9f4, on an otherwise idle machine, took 40.3 minutes and 71.9
 CPU-minutes. Each bench's share below was measured with `signoff sim` and
 `-j 1` at commit 9a0ea2d, six benches at a time on cores 2 to 7 while the CI run
-held cores 0 and 1, so every figure is inflated by that load. The trim bench at
-tt took IDLE_MAIN s of CPU on an idle machine against 362 s of elapsed time
-under that load.
+held cores 0 and 1. The load inflated them little: the trim bench at tt took
+370 s of CPU on an otherwise idle machine, against 362 s of elapsed time under
+load. The same bench of commit 069c473 took 297 s on the idle machine, where
+the earlier table's 10.6 CPU-minutes for three corners came to about 212 s a
+corner, and the second revision's core and trim with the new injector and bias
+took 430 s. The new injector and its constant-gm bias
+cost the most, and the whole run is over the 120 CPU-minutes of the sign-off
+budget (listed in `signoff/pending`).
 
-| Bench | Runs | CPU-minutes under load |
+| Bench | Runs | CPU-minutes |
 |---|---|---|
 | lockrange | 3 corners, 4 searches of up to 17 lock runs | 57.9 |
 | window | 12 points, a procedure and 2 lock runs each | 28.0 |
