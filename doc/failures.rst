@@ -511,3 +511,17 @@ fast_hot_low_supply crossing) stopped with the free-running tank still below
 90 % of its amplitude at 50 ns, because the hot start-up is slow there. The
 sweep's block runs now let the free-running run last 200 ns. The sign-off
 benches keep their 60 ns, within which every corner settles.
+
+Sign-off over its CPU budget
+----------------------------
+
+The fresh-clone sign-off of commit 9a0ea2d on two cores took 155.3
+CPU-minutes and 86.5 minutes of wall time, against the 120 CPU-minutes of the
+budget and the 71.9 CPU-minutes of the second revision's run. Part of it is the
+machine: the second revision's trim bench at tt took 297 s on it, idle, where
+its earlier record came to about 212 s. The rest is the new injector. The same
+bench took 430 s with the second revision's core and trim and the new injector
+and bias, and 370 s with everything new. Neither the injector's self-bias loop
+nor the constant-gm cell has been profiled for the time step it forces, so the
+cause within them is not known yet, and the budget stays open in
+``signoff/pending``.
