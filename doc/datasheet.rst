@@ -260,7 +260,8 @@ Every tank capacitor is an array of one 3.12 µm by 3.12 µm cap_mim_m3_1 unit
 cell, so the kit's edge term cancels in the trim ratio.
 
 The injector's current follows the constant-gm cell, so it is 5.9 mA at tt,
-about 4.0 mA at slow and -40 C and 8.7 mA at fast and 125 C. That holds the
+about 4.0 mA at slow and -40 C and 8.7 mA at fast and 125 C (divider bench of
+the run named in the results, extracted core and trim). That holds the
 injector's transconductance as the mobility falls when hot, and is why the
 supply current moves so far between the corners (9.8 mW at slow, 22.6 mW at
 fast). Only the power at tt is a row of the specification.

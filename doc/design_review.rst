@@ -274,9 +274,10 @@ Found in the drawn divider's runs
      - The model's block runs named the injected quadrature current as the
        factor. The injector now works into a PMOS current-source load and
        takes a constant-gm share in its reference, so its current rises when
-       hot. The lock range at fast rose from 3.82 to 4.22 % with the blocks
-       of the second revision and reads 4.93 % with the redrawn core and
-       trim bank.
+       hot. The lock range at fast (lockrange bench, extracted) rose from
+       3.82 to 4.22 % with the blocks of the second revision and reads
+       4.93 % with the redrawn core and trim bank in the fresh-clone run of
+       commit 9a0ea2d.
      - ``lockrange_worst`` at fast; the model's sweeps
    * - U3
      - The divider bench ran the production procedure at the corner's own

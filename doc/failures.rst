@@ -337,6 +337,9 @@ a smaller share of the current at cm into quadrature injection (0.070 of it
 against 0.091 at -40 C). The 120 Ω load also took a quarter of the injector's
 4.8 GHz current at every corner.
 
+The trials and the two steps below were run with the second revision's
+extracted core and trim (commit 069c473): the model from the adler bench, the
+transistor lock range from the lockrange bench, both at fast unless named.
 Trials on the model at fast, one change each, starting from 3.89 %: a 1.8 pF
 coupling capacitor 4.11 %, a third more injector current 4.13 %, a higher
 Colpitts gate bias no change, a PMOS current-source load 4.02 % at three
@@ -356,9 +359,15 @@ quarters of the current. The design takes the last two in turn:
    (``bias_startup``).
 
 The transistor range at fast grew less than the model's because the injection's
-mean pull moves the centre down as the injection grows. The model's window
-margin reaches 0.8 % at every corner and crossing but ff, 125 C, 1.62 V, where
-it rose from 0.41 % to 0.57 %. There the core turns only 0.056 of the cm
+mean pull moves the centre down as the injection grows. With those blocks the
+model's window margin (margin bench of the crossings configuration) reached
+0.8 % at every corner and crossing but ff, 125 C, 1.62 V, where it rose from
+0.41 % to 0.57 %. With the redrawn core and trim of commit 9a0ea2d the lock
+range at fast reads 4.933 % (fresh-clone run, extracted), and ``make
+model-sweeps`` puts the narrowest margin it could take at tt, 125 C, 1.62 V
+(0.79 %), while at ff, 125 C, 1.62 V the free-running core at code 28 no
+longer reaches 90 % of its amplitude within 190 ns, so the model has no margin
+there (see the hot start-up above). There the core turns only 0.056 of the cm
 current into quadrature injection, and closing the rest from the injector
 would need about a quarter more injected current, which its current buys back
 only in part at that point.
