@@ -7,8 +7,8 @@ iref vdd iref 50u
 ven en_level 0 pwl(0 0 10n {vdd} 50n {vdd} 50.1n 0 70n 0 70.1n {vdd})
 ren en_level en 400
 rinj_en vdd inj_en 400
-xdut iref en inj_en vbn vg vbi vdd 0 brudiv_bias
-xinj inj cm vbi vdd 0 brudiv_inj
+xdut iref en inj_en vbn vg vbi injb injon vdd 0 brudiv_bias
+xinj inj cm vbi injb injon vdd 0 brudiv_inj
 rinj inj 0 100
 
 .control

@@ -1,4 +1,4 @@
-.subckt brudiv_bias iref en inj_en vbn vg vbi vdd vss
+.subckt brudiv_bias iref en inj_en vbn vg vbi injb injon vdd vss
 
 * enable logic, injb low only while en and inj_en are both high
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
