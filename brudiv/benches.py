@@ -274,19 +274,37 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
     return results
 
 
-def free_run(point, code, temp=None, vdd=None, stop=FREE_STOP):
+def free_run(point, code, temp=None, vdd=None, stop=FREE_STOP, amplitude=INPUT_AMPLITUDE):
     """Free-running frequency and differential peak swing at the run's own temperature and supply, injection off."""
-    lines = deck(point, "brudiv free running", ["pins.spice", "lock_code.spice"], pin_params(code, 0), temp, vdd)
-    lines += control([("free.txt", stop, {})], TANK_VECTORS)
-    simulate(point, "free", lines)
-    time, _, tank = lissajous.read_record(point.folder / "free.txt", "inj", "tank")
-    frequency = _settled_frequency(time, tank, stop, FREE_WINDOW, "free running")
-    _, swings = lissajous.amplitudes(time, tank, stop - FREE_WINDOW, stop)
-    return frequency, float(swings.mean()) / 2
+    return free_runs(point, code, temp, vdd, stop, (amplitude,))[0]
 
 
-def free_running(point, code, temp=None, vdd=None):
-    return free_run(point, code, temp, vdd)[0]
+def free_runs(point, code, temp=None, vdd=None, stop=FREE_STOP, amplitudes=(INPUT_AMPLITUDE,)):
+    """free_run at each input amplitude, all in one ngspice process."""
+    lines = deck(point, "brudiv free running", ["pins.spice", "lock_code.spice"],
+                 pin_params(code, 0) | {"amplitude": amplitudes[0]}, temp, vdd)
+    runs = [(f"free{index}.txt", stop, {"amplitude": amplitude}) for index, amplitude in enumerate(amplitudes)]
+    simulate(point, "free", lines + control(runs, TANK_VECTORS))
+    found = []
+    for record, _, _ in runs:
+        time, _, tank = lissajous.read_record(point.folder / record, "inj", "tank")
+        frequency = _settled_frequency(time, tank, stop, FREE_WINDOW, "free running")
+        _, swings = lissajous.amplitudes(time, tank, stop - FREE_WINDOW, stop)
+        found.append((frequency, float(swings.mean()) / 2))
+    return found
+
+
+def isolation(point, code, temp=None, vdd=None):
+    """Free-running frequency with injection off, input absent, and its shift and swing change with the input present.
+
+    The input must reach cm only through off-state capacitance, or it pulls the free tank.
+    """
+    (absent, swing_absent), (present, swing_present) = free_runs(point, code, temp, vdd, amplitudes=(0.0, INPUT_AMPLITUDE))
+    shift = 100 * (present - absent) / absent
+    swing = 100 * (swing_present - swing_absent) / swing_absent
+    print(f"free running at {absent / 1e9:.5f} GHz with the input absent and {present / 1e9:.5f} GHz with it present, "
+          f"injection off: shift {shift:+.4f} %, swing {swing:+.2f} %")
+    return absent, shift, swing
 
 
 # whole divider with its logic
@@ -433,6 +451,9 @@ def lockrange(point):
     print(f"low_ghz = {chosen.low / 1e9:.5f}")
     print(f"high_ghz = {chosen.high / 1e9:.5f}")
     print(f"injector_ma = {1e3 * min(found.injector for found in ranges):.4f}")
+    pulled = max(ranges, key=lambda found: abs(found.shift))
+    print(f"free_shift_pct = {abs(pulled.shift):.4f}")
+    print(f"free_swing_pct = {max(abs(found.swing) for found in ranges):.2f}")
     print(f"code = {setting.code}")
 
 
@@ -441,6 +462,8 @@ class Range:
     low: float
     high: float
     injector: float = math.nan
+    shift: float = math.nan
+    swing: float = math.nan
 
     @property
     def percent(self):
@@ -505,7 +528,7 @@ class Edge:
 
 def lock_range(point, code, name, temp=None, vdd=None):
     """Adler fit from the free-running frequency and three locks near it, then each edge bracketed."""
-    free = free_running(point, code, temp, vdd)
+    free, shift, swing = isolation(point, code, temp, vdd)
     centre = 2 * free
     inputs = [centre * (1 + step * FIT_STEP) for step in (-1, 0, 1)]
     first = lock_runs(point, f"{name}_fit", code, inputs, free, temp, vdd)
@@ -514,7 +537,7 @@ def lock_range(point, code, name, temp=None, vdd=None):
     print(f"{name}: free running at {free / 1e9:.5f} GHz, {len(locked)} of 3 fit points locked")
     if len(locked) < 2:
         print(f"{name}: no Adler fit, the lock range is taken as empty")
-        return Range(centre, centre, injector)
+        return Range(centre, centre, injector, shift, swing)
     half, theta = adler_fit([run.f_in / 2 - free for run in locked], [run.lock.phase_deg for run in locked])
     predicted = [centre - 2 * half, centre + 2 * half]
     print(f"{name}: Adler fit half range {100 * 2 * half / centre:.3f} %, path phase {theta:.2f} deg, "
@@ -536,7 +559,7 @@ def lock_range(point, code, name, temp=None, vdd=None):
             print(f"{name}: the {side} edge was not bracketed, it lies beyond {edge.inner / 1e9:.4f} GHz (a bound)")
         else:
             print(f"{name}: {side} edge between {edge.inner / 1e9:.4f} and {edge.outer / 1e9:.4f} GHz")
-    return Range(edges[0].inner, edges[1].inner, injector)
+    return Range(edges[0].inner, edges[1].inner, injector, shift, swing)
 
 
 COMMANDS = {"divider": divider, "window": window, "lockrange": lockrange}

@@ -117,10 +117,34 @@ def procedure(point):
 
 # transistor code sweep
 
-def code_sweep(point):
-    """Free-running frequency of every code in one transient, as the trim bench runs it."""
-    lines = deck(point, "brudiv code sweep", ["trim_code.spice"], {"fin": 4.8e9, "amplitude": 0})
-    lines += [f".tran {benches.STEP:g} {{t_code + 31 * slot}} 0 {benches.STEP:g}",
+SWEEP_HOLD = 60e-9
+SWEEP_SLOT = 30e-9
+SWEEP_REACH = 2
+
+
+def sweep_sources(codes):
+    """The pins of a code sweep: en, injection off, and each trim pin stepping through codes after a hold."""
+    start = benches.T_EN + SWEEP_HOLD
+    lines = [f"ven en_drive 0 pwl(0 0 {benches.T_EN:g} 0 {benches.T_EN + benches.EDGE:g} {{vdd}})",
+             "xen en_drive en vddb 0 pin_driver",
+             "vinj_en inj_en_level 0 0",
+             "rinj_en inj_en_level inj_en {r_pin}"]
+    for bit in range(5):
+        levels = [code >> bit & 1 for code in codes]
+        points = [f"0 {{vdd * {levels[0]}}}"]
+        for index in range(1, len(codes)):
+            edge = start + (index - 1) * SWEEP_SLOT
+            points += [f"{edge:g} {{vdd * {levels[index - 1]}}}", f"{edge + benches.EDGE:g} {{vdd * {levels[index]}}}"]
+        lines += [f"vd{bit} d{bit}_drive 0 pwl({' '.join(points)})", f"xd{bit} d{bit}_drive d{bit} vddb 0 pin_driver"]
+    return lines, start + (len(codes) - 1) * SWEEP_SLOT
+
+
+def code_sweep(point, centre):
+    """Free-running frequency of the codes within SWEEP_REACH of centre, held as the trim bench holds them."""
+    codes = list(range(max(centre - SWEEP_REACH, 0), min(centre + SWEEP_REACH, 31) + 1))
+    sources, stop = sweep_sources(codes)
+    lines = deck(point, "brudiv code sweep", [], {"fin": 4.8e9, "amplitude": 0}) + sources
+    lines += [f".tran {benches.STEP:g} {stop:.6g} 0 {benches.STEP:g}",
               ".control", "set num_threads=1",
               "save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.tp) v(xdut.tn)",
               "run",
@@ -130,9 +154,18 @@ def code_sweep(point):
               "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt tank code", ".endc", ".end"]
     simulate(point, "sweep", lines)
     time, tank, code = lissajous.read_record(point.folder / "sweep.txt", "tank", "code")
-    sweep = trimsweep.measure(time, tank, code)
+    sweep = trimsweep.measure(time, tank, code, codes)
     (point.folder / "sweep.txt").unlink()
     return sweep
+
+
+def nearest_code(sweep):
+    """The swept code nearest 2.40 GHz, and how many steps at least it lies from the sweep when 2.40 GHz is outside it."""
+    nearest = min(sweep.slots, key=lambda slot: abs(slot.frequency - TARGET))
+    first, last = sweep.slots[0], sweep.slots[-1]
+    # a higher code runs lower, so 2.40 GHz beyond an end code means the nearest code may lie further out
+    outside = (TARGET > first.frequency and first.code > 0) or (TARGET < last.frequency and last.code < 31)
+    return nearest, outside
 
 
 # benches
@@ -154,9 +187,15 @@ def agreement(point):
     setting = procedure(point)
     found = predict(point, setting.code)
     transistors = benches.lock_range(point, setting.code, "lockrange")
-    sweep = code_sweep(point)
-    nearest = min(sweep.slots, key=lambda slot: abs(slot.frequency - TARGET))
-    print(f"sweep: code {nearest.code} runs at {nearest.frequency / 1e9:.5f} GHz, the nearest to 2.40 GHz")
+    sweep = code_sweep(point, setting.code)
+    nearest, outside = nearest_code(sweep)
+    for slot in sweep.slots:
+        print(f"sweep: code {slot.code} runs at {slot.frequency / 1e9:.5f} GHz")
+    if outside:
+        # the row fails on this bound, which is what the model's miss deserves
+        print(f"sweep: 2.40 GHz lies beyond codes {sweep.slots[0].code} to {sweep.slots[-1].code}, "
+              f"so the transistors' code is at least {SWEEP_REACH} steps from the model's")
+    print(f"sweep: code {nearest.code} runs at {nearest.frequency / 1e9:.5f} GHz, the nearest to 2.40 GHz of those swept")
     print(f"model_range_pct = {found.percent:.3f}")
     print(f"transistor_range_pct = {transistors.percent:.3f}")
     print(f"transistor_low_ghz = {transistors.low / 1e9:.5f}")
@@ -164,7 +203,7 @@ def agreement(point):
     print(f"range_error_pct = {100 * abs(found.percent - transistors.percent) / transistors.percent:.2f}")
     print(f"model_code = {setting.code}")
     print(f"sweep_code = {nearest.code}")
-    print(f"code_error_steps = {abs(setting.code - nearest.code)}")
+    print(f"code_error_steps = {SWEEP_REACH if outside else abs(setting.code - nearest.code)}")
 
 
 COMMANDS = {"model": agreement, "adler": adler}

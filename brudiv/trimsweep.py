@@ -91,28 +91,27 @@ def holds(time, code):
     return found
 
 
-def _schedule(time, code):
+def _schedule(time, code, expected):
     found = holds(time, code)
-    expected = list(range(LOWEST_CODE, HIGHEST_CODE + 1))
     seen = [value for value, _, _ in found]
-    if seen != expected:
+    if seen != list(expected):
         shown = " ".join(str(value) for value in seen) or "none"
         raise RecordError(
-            f"the record holds the codes {shown}, not {LOWEST_CODE} to {HIGHEST_CODE} in turn"
+            f"the record holds the codes {shown}, not {expected[0]} to {expected[-1]} in turn"
         )
     return found
 
 
 # measurement
 
-def measure(time, tank, code):
-    """Free-running frequency and swing of every code over the last WINDOW of its slot."""
+def measure(time, tank, code, codes=range(LOWEST_CODE, HIGHEST_CODE + 1)):
+    """Free-running frequency and swing of each of codes, in turn, over the last WINDOW of its slot."""
     time = np.asarray(time, dtype=float)
     tank = np.asarray(tank, dtype=float)
     code = np.asarray(code, dtype=float)
 
     slots = []
-    for value, start, stop in _schedule(time, code):
+    for value, start, stop in _schedule(time, code, codes):
         if stop - start < WINDOW:
             raise RecordError(
                 f"code {value} is held for {1e9 * (stop - start):.3g} ns, "

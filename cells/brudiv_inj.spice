@@ -1,16 +1,16 @@
 .subckt brudiv_inj inj cm vbi injb injon vdd vss
 
 * nmos gate, ac coupled and self biased from the drain
-XCC inj gi sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=56 mult=56 ; 1.25 pF, about 8x the gate
-XRF cm gi vss sky130_fd_pr__res_high_po W=0.35 L=3 ; about 4 kohm, so the injector sits at vds = vgs
+XCC inj gi sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=36 mult=36 ; 0.8 pF, about 7x the gate
+XRF cm gi vss sky130_fd_pr__res_high_po W=0.35 L=1 ; about 2 kohm, so that gi settles within 10 ns of en at slow
 
 * pmos gate, ac coupled and biased from vbi
-XCP inj gp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=40 mult=40 ; 0.9 pF
-XRP vbi gp vss sky130_fd_pr__res_high_po W=0.35 L=1 ; r c within 1.5 ns
+XCP inj gp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24 ; 0.55 pF
+XRP vbi gp vss sky130_fd_pr__res_high_po W=0.35 L=1 ; about 2 kohm, r c near 1.2 ns
 
 * complementary injector, both devices drive cm from one current
-XMI cm gi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=12.76 pd=84.64 ps=93.28
-XML cm gp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=9.57 pd=63.48 ps=70.18 ; 14x the reference diode
+XMI cm gi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=10.44 as=11.6 pd=76.64 ps=86.28
+XML cm gp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=54 nf=12 ad=7.83 as=8.7 pd=57.48 ps=65.18 ; 13x the reference diode, about 3.2 mA at tt
 
 * injection off: both gates held off, so the input reaches cm only through overlap capacitance
 XSN gi injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
