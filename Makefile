@@ -35,7 +35,7 @@ LAYOUT_CELLS := brudiv_core brudiv_trim
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 

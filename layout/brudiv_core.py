@@ -1,7 +1,8 @@
 import math
 import sys
 
-import klayout.db as db
+from kit import (CAPM_CLEAR, CAPM_PLATE, CAPM_SPACE, GATE_END, IMPLANT, PLATE_SPACE, WELL, Canvas, mim_unit,
+                 snap)
 
 # device table, widths in um, MIM arrays by unit count and columns
 MOS = {
@@ -25,21 +26,6 @@ NETS = {
     "mt": ({"drain": "sp", "gate": "vbn", "source": "vss"}, {"drain": "sn", "gate": "vbn", "source": "vss"}),
 }
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
-# cut size, spacing and enclosure on every side
-CUTS = {
-    "licon": (0.17, 0.17, 0.08), "mcon": (0.17, 0.19, 0.06), "via1": (0.15, 0.17, 0.085),
-    "via2": (0.2, 0.2, 0.1), "via3": (0.2, 0.2, 0.1),
-}
-STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
-
 SD = 0.29          # source and drain strip, one contact wide
 GATE_GAP = 0.16    # diffusion to gate contact bar, set by poly contact to pdiff
 BAR = 0.33         # gate contact bar and the met1 line over it
@@ -48,55 +34,17 @@ ISLAND_GAP = 0.4   # diffusion break between colpitts units of different devices
 BAR_SPACE = 0.9    # vg bar to vbn bar, wider than the rule to cut their coupling
 TRACK = 0.5        # met2 track over a row
 RISER = 1.0        # width of a tank riser
-MIM_SPACE = 0.84
-MIM_PITCH = UNIT + MIM_SPACE
-PLATE = 0.14       # met3 bottom plate beyond capm
+MIM_PITCH = UNIT + CAPM_SPACE
 CORNER = 0.24      # capm corner to the centre of its via3
 LINK = 0.3         # met4 link between blocks of four units
-CLEAR = 1.34       # unrelated met3 to capm in Magic's capm.11
-ROW_GAP = CLEAR + PLATE + 0.2  # 0.2 um over the rule to cut plate to plate coupling
-PLATES = 1.2       # bottom plate to bottom plate, capm.2b
+ROW_GAP = CAPM_CLEAR + CAPM_PLATE + 0.2  # 0.2 um over the rule to cut plate to plate coupling
 SPINE = 0.5        # met3 joining the rows of one tank array
 STUB = 0.33        # met4 around one via3
 ARRAY_GAP = 1.6    # strap to the capm of a side array
 JUNCTION = 2.6     # capm to capm between a C1 and a C2 array
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("brudiv_core")
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, grid(x), grid(y)))
-
-
-def cuts(layer, x1, y1, x2, y2):
-    """Fill a rectangle with an array of cuts, centred, keeping the enclosure on every side."""
-    size, space, margin = CUTS[layer]
-    x1, y1, x2, y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
-    pitch = size + space
-    nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
-    x0 = grid((x1 + x2 - (nx - 1) * pitch - size) / 2)
-    y0 = grid((y1 + y2 - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    """Metal pads and cuts from layer low up to layer high over one rectangle."""
-    for layer in STACK[STACK.index(low):STACK.index(high) + 1]:
-        (cuts if layer in CUTS else rect)(layer, x1, y1, x2, y2)
+canvas = Canvas("brudiv_core")
+rect, cuts, stack, label = canvas.rect, canvas.cuts, canvas.stack, canvas.label
 
 
 class Side:
@@ -152,7 +100,7 @@ class Row:
     def __init__(self, side, name, u0, y0, gates, metal):
         size = MOS[name]
         self.side, self.name, self.l = side, name, size["l"]
-        self.w = grid(size["w"] / size["nf"])
+        self.w = snap(size["w"] / size["nf"])
         self.y0, self.y1 = y0, y0 + self.w
         nets = NETS[name] if side.s < 0 else NETS[name][::-1]
         self.nets = {"a": nets[0], "b": nets[1]}
@@ -166,7 +114,7 @@ class Row:
         kind = "psdm" if name == "mp" else "nsdm"
         for a, b in self.islands:
             side.rect("diff", a, y0, b, self.y1)
-        side.rect(kind, u0 - 0.125, y0 - 0.125, self.u1 + 0.125, self.y1 + 0.125)
+        side.rect(kind, u0 - IMPLANT, y0 - IMPLANT, self.u1 + IMPLANT, self.y1 + IMPLANT)
 
         # gate fingers and contact bars, one bar for each run of fingers that share a gate net and a side
         sides = set(gates.values())
@@ -175,7 +123,7 @@ class Row:
         runs = []
         for u, role in self.fingers:
             where = gates[role]
-            finger = (y0 - 0.13, self.bars["top"][1]) if where == "top" else (self.bars["bottom"][0], self.y1 + 0.13)
+            finger = (y0 - GATE_END, self.bars["top"][1]) if where == "top" else (self.bars["bottom"][0], self.y1 + GATE_END)
             side.rect("poly", u, finger[0], u + self.l, finger[1])
             key = (where, self.nets[role]["gate"])
             if runs and runs[-1][0] == key:
@@ -195,7 +143,7 @@ class Row:
 
         # source and drain strips
         n = int((self.w - 0.2 - 0.17) / 0.34 + 1e-6) + 1
-        self.low = grid(y0 + (self.w - (n - 1) * 0.34 - 0.17) / 2) - 0.08
+        self.low = snap(y0 + (self.w - (n - 1) * 0.34 - 0.17) / 2) - 0.08
         self.high = self.low + (n - 1) * 0.34 + 0.17 + 0.16
         for c, what, role in self.strips:
             side.cuts("licon", c - 0.165, self.low, c + 0.165, self.high)
@@ -211,7 +159,7 @@ class Row:
 def tap(kind, x1, y1, x2, y2):
     """A tap strip with its contacts up to a met1 rail."""
     rect("tap", x1, y1, x2, y2)
-    rect(kind, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(kind, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
     cuts("licon", x1, y1 + 0.12 - 0.08, x2, y2 - 0.12 + 0.08)
     rect("li", x1, y1, x2, y2)
     cuts("mcon", x1, y1, x2, y2)
@@ -231,18 +179,17 @@ class Mim:
         self.rows = math.ceil(units / self.columns)
         assert units == self.rows * self.columns and self.rows % 2 == 0 and self.columns % 2 == 0
         self.x0, self.y0 = x0, y0
-        self.x1 = x0 + self.columns * MIM_PITCH - MIM_SPACE
-        self.y1 = y0 + self.rows * MIM_PITCH - MIM_SPACE
+        self.x1 = x0 + self.columns * MIM_PITCH - CAPM_SPACE
+        self.y1 = y0 + self.rows * MIM_PITCH - CAPM_SPACE
         self.spine = spine
-        rect("met3", x0 - PLATE, y0 - PLATE, self.x1 + PLATE, self.y1 + PLATE)
+        rect("met3", x0 - CAPM_PLATE, y0 - CAPM_PLATE, self.x1 + CAPM_PLATE, self.y1 + CAPM_PLATE)
         for column in range(self.columns):
             for row in range(self.rows):
                 x, y = x0 + column * MIM_PITCH, y0 + row * MIM_PITCH
-                rect("capm", x, y, x + UNIT, y + UNIT)
                 vx = x + UNIT - CORNER if column % 2 == 0 else x + CORNER
                 vy = y + UNIT - CORNER if row % 2 == 0 else y + CORNER
-                rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
-        half = MIM_SPACE / 2 + CORNER + 0.165
+                mim_unit(canvas, x, y, UNIT, vias=[(vx, vy)])
+        half = CAPM_SPACE / 2 + CORNER + 0.165
         for i in range(self.columns // 2):
             for j in range(self.rows // 2):
                 x, y = self.quad(i, j)
@@ -254,7 +201,7 @@ class Mim:
 
     def quad(self, i, j):
         """Centre of block (i, j), where four units meet."""
-        return (self.x0 + (2 * i + 1) * MIM_PITCH - MIM_SPACE / 2, self.y0 + (2 * j + 1) * MIM_PITCH - MIM_SPACE / 2)
+        return (self.x0 + (2 * i + 1) * MIM_PITCH - CAPM_SPACE / 2, self.y0 + (2 * j + 1) * MIM_PITCH - CAPM_SPACE / 2)
 
 
 class Tank:
@@ -277,11 +224,11 @@ class Tank:
         assert rows[first] - rows[second] <= 1
         self.order = [first if i % 2 == 0 else second for i in range(rows[first] + rows[second])]
         self.x0, self.y0 = x0, y0
-        self.left = x0 - PLATE
-        self.right = x0 + (self.columns - 1) * MIM_PITCH + UNIT + MIM_PITCH / 2 + PLATE
+        self.left = x0 - CAPM_PLATE
+        self.right = x0 + (self.columns - 1) * MIM_PITCH + UNIT + MIM_PITCH / 2 + CAPM_PLATE
         self.y1 = self.row_y(len(self.order) - 1) + UNIT
-        self.spine = {"tp": (self.left - PLATES - SPINE, self.left - PLATES),
-                      "tn": (self.right + PLATES, self.right + PLATES + SPINE)}
+        self.spine = {"tp": (self.left - PLATE_SPACE - SPINE, self.left - PLATE_SPACE),
+                      "tn": (self.right + PLATE_SPACE, self.right + PLATE_SPACE + SPINE)}
 
         # units, a short last row in the columns nearest the risers that land on its units
         remaining = dict(counts)
@@ -297,13 +244,13 @@ class Tank:
                 columns = sorted((list(dict.fromkeys(wanted)) + spare)[:n])
             self.units.append([self.offset(row) + k * MIM_PITCH for k in columns])
             for x in self.units[row]:
-                rect("capm", x, self.row_y(row), x + UNIT, self.row_y(row) + UNIT)
+                mim_unit(canvas, x, self.row_y(row), UNIT, vias=())
 
         # bottom plates, each reaching the spine of its net
         for row, name in enumerate(self.order):
             plate = self.NETS[name][1]
             ends = (self.spine["tp"][0], self.right) if plate == "tp" else (self.left, self.spine["tn"][1])
-            rect("met3", ends[0], self.row_y(row) - PLATE, ends[1], self.row_y(row) + UNIT + PLATE)
+            rect("met3", ends[0], self.row_y(row) - CAPM_PLATE, ends[1], self.row_y(row) + UNIT + CAPM_PLATE)
         for net in ("tp", "tn"):
             rect("met3", self.spine[net][0], self.spine_rows(net)[0], self.spine[net][1], self.spine_rows(net)[1])
 
@@ -326,10 +273,10 @@ class Tank:
         """One via3 on the unit and one on the plate of the target row, 0.09 inside its edge."""
         bottom, top = self.row_y(row), self.row_y(row) + UNIT
         if target > row:
-            via, land = top - PLATE - 0.2, self.row_y(target) - 0.05
+            via, land = top - CAPM_PLATE - 0.2, self.row_y(target) - 0.05
             span = (via - 0.065, land + 0.2 + 0.065)
         else:
-            via, land = bottom + PLATE, self.row_y(target) + UNIT - 0.15
+            via, land = bottom + CAPM_PLATE, self.row_y(target) + UNIT - 0.15
             span = (land - 0.065, via + 0.2 + 0.065)
         rect("via3", x - 0.1, via, x + 0.1, via + 0.2)
         rect("via3", x - 0.1, land, x + 0.1, land + 0.2)
@@ -341,20 +288,20 @@ class Tank:
         edge = self.row_y(row) if below else self.row_y(row) + UNIT
         centre = min((x + UNIT / 2 for x in self.units[row]), key=lambda c: abs(c - (x1 + x2) / 2))
         width = x2 - x1
-        margin = UNIT / 2 - PLATE - width / 2
+        margin = UNIT / 2 - CAPM_PLATE - width / 2
         if abs((x1 + x2) / 2 - centre) > margin:
             # jog along the row, clear of its plate
-            jog = edge - PLATE - PLATES if below else edge + PLATE + PLATES
+            jog = edge - CAPM_PLATE - PLATE_SPACE if below else edge + CAPM_PLATE + PLATE_SPACE
             rect("met4", x1, y, x2, jog)
             rect("met4", min(x1, centre - width / 2), jog - 0.2, max(x2, centre + width / 2), jog + 0.2)
             x1, x2, y = centre - width / 2, centre + width / 2, jog
-        via = (edge + PLATE, edge + PLATE + 0.2) if below else (edge - PLATE - 0.2, edge - PLATE)
-        cuts("via3", x1 + PLATE - 0.1, via[0], x2 - PLATE + 0.1, via[1])
+        via = (edge + CAPM_PLATE, edge + CAPM_PLATE + 0.2) if below else (edge - CAPM_PLATE - 0.2, edge - CAPM_PLATE)
+        cuts("via3", x1 + CAPM_PLATE - 0.1, via[0], x2 - CAPM_PLATE + 0.1, via[1])
         rect("met4", x1, y, x2, via[1] + 0.065 if below else via[0] - 0.065)
 
     def spine_rows(self, net):
         rows = [row for row, name in enumerate(self.order) if self.NETS[name][1] == net]
-        return self.row_y(rows[0]) - PLATE, self.row_y(rows[-1]) + UNIT + PLATE
+        return self.row_y(rows[0]) - CAPM_PLATE, self.row_y(rows[-1]) + UNIT + CAPM_PLATE
 
     def middle(self):
         """Middle of the height that both spines share."""
@@ -394,7 +341,7 @@ def main(path):
     # pmos pair: gates of a on top and of b below, so each met1 line joins one net's gates and drains
     vdd_tap = 0.4
     y_mp = vdd_tap + 0.51 + 0.5 + FAR_GAP + BAR
-    middle = y_mp + grid(MOS["mp"]["w"] / MOS["mp"]["nf"]) / 2
+    middle = y_mp + snap(MOS["mp"]["w"] / MOS["mp"]["nf"]) / 2
     vdd_bus = (middle - 0.35, middle + 0.35)
 
     def mp_metal(row, what, net):
@@ -419,7 +366,7 @@ def main(path):
         side.rect("met2", drop[0], vdd_tap - 0.1, drop[1], vdd_bus[1])
         side.cuts("via1", drop[0], vdd_tap - 0.1, drop[1], vdd_tap + 0.51)
 
-    span = (MIM["cf"]["columns"] - 0.5) * MIM_PITCH + UNIT + 2 * (PLATE + PLATES + SPINE)
+    span = (MIM["cf"]["columns"] - 0.5) * MIM_PITCH + UNIT + 2 * (CAPM_PLATE + PLATE_SPACE + SPINE)
     strips, _, islands = placement("mn", inner)
     targets = {"tp": [], "tn": []}
     for side in sides:
@@ -428,11 +375,11 @@ def main(path):
             drains = island_drains(strips, island)
             net = nets[0 if drains[0][1] == "a" else 1]["drain"]
             targets[net].append(side.s * (drains[0][0] + drains[-1][0]) / 2)
-    tank = Tank(-span / 2 + SPINE + PLATES + PLATE, mp[0].bars["top"][1] + 1.67, targets)
+    tank = Tank(-span / 2 + SPINE + PLATE_SPACE + CAPM_PLATE, mp[0].bars["top"][1] + 1.67, targets)
 
     # colpitts pair: drains down to one met1 line an island, sources up to two met2 tracks
-    y_mn = tank.y1 + CLEAR + 0.1 + 1.0
-    mn_middle = y_mn + grid(MOS["mn"]["w"] / MOS["mn"]["nf"]) / 2
+    y_mn = tank.y1 + CAPM_CLEAR + 0.1 + 1.0
+    mn_middle = y_mn + snap(MOS["mn"]["w"] / MOS["mn"]["nf"]) / 2
     mn_tracks = {"sp": (mn_middle + 0.05, mn_middle + 0.05 + TRACK), "sn": (mn_middle + 0.95, mn_middle + 0.95 + TRACK)}
     mn_line = (y_mn - 0.6, y_mn - 0.27)
 
@@ -445,7 +392,7 @@ def main(path):
 
     # tails: gates below, sources up to the vss rail, drains to two met2 tracks
     y_mt = mn[0].bars["top"][1] + BAR_SPACE + GATE_GAP + BAR
-    mt_w = grid(MOS["mt"]["w"] / MOS["mt"]["nf"])
+    mt_w = snap(MOS["mt"]["w"] / MOS["mt"]["nf"])
     vss_tap = y_mt + mt_w + 0.35
     mt_tracks = {"sp": (y_mt + 0.6, y_mt + 0.6 + TRACK), "sn": (y_mt + 1.5, y_mt + 1.5 + TRACK)}
 
@@ -460,19 +407,19 @@ def main(path):
     outer = max(mn[0].u1, mt[0].u1)
     strap = (outer + 0.4, outer + 1.2)
     c1_u = max(span / 2, mp[0].u1 + 0.18, drop[1] + 0.3, strap[1]) + ARRAY_GAP
-    c1_width = MIM["c1"]["columns"] * MIM_PITCH - MIM_SPACE
+    c1_width = MIM["c1"]["columns"] * MIM_PITCH - CAPM_SPACE
     rows = sum(math.ceil(MIM[name]["units"] / MIM[name]["columns"]) for name in ("c1", "c2"))
-    stack_height = rows * MIM_PITCH - 2 * MIM_SPACE + JUNCTION + PLATE + 1.0
-    c1_y = max(PLATE, vss_tap + 0.41 + 0.125 + 0.1 - stack_height)
+    stack_height = rows * MIM_PITCH - 2 * CAPM_SPACE + JUNCTION + CAPM_PLATE + 1.0
+    c1_y = max(CAPM_PLATE, vss_tap + 0.41 + 0.125 + 0.1 - stack_height)
     spines = [MIM["c1"]["columns"] // 2 - 1, 0]
     c1 = [Mim("c1", -c1_u - c1_width, c1_y, spines[0]), Mim("c1", c1_u, c1_y, spines[1])]
     c2_y = c1[0].y1 + JUNCTION
     c2 = [Mim("c2", -c1_u - c1_width, c2_y, spines[0]), Mim("c2", c1_u, c2_y, spines[1])]
-    edge = c1_u + c1_width + PLATE
-    height = c2[0].y1 + PLATE + 1.0
+    edge = c1_u + c1_width + CAPM_PLATE
+    height = c2[0].y1 + CAPM_PLATE + 1.0
 
     # wells, taps and rails
-    rect("nwell", -mp[0].u1 - 0.18, vdd_tap - 0.18, mp[1].u1 + 0.18, mp[0].y1 + 0.18)
+    rect("nwell", -mp[0].u1 - WELL, vdd_tap - WELL, mp[1].u1 + WELL, mp[0].y1 + WELL)
     tap("nsdm", -mp[0].u1, vdd_tap, mp[1].u1, vdd_tap + 0.41)
     rect("met1", -drop[1], vdd_tap - 0.1, drop[1], vdd_tap + 0.51)
     tap("psdm", -mt[0].u1, vss_tap, mt[1].u1, vss_tap + 0.41)
@@ -538,13 +485,13 @@ def main(path):
     # c1 bottom plates to c2 top plates
     for lower, upper in zip(c1, c2):
         x, y = upper.quad(upper.spine, 0)
-        rect("met3", x - 0.4, lower.y1, x + 0.4, lower.y1 + PLATE + 0.5)
-        cuts("via3", x - 0.4, lower.y1 + PLATE + 0.1, x + 0.4, lower.y1 + PLATE + 0.5)
-        rect("met4", x - 0.4, lower.y1 + PLATE + 0.035, x + 0.4, lower.y1 + PLATE + 0.565)
-        rect("met4", x - LINK / 2, lower.y1 + PLATE + 0.035, x + LINK / 2, y)
+        rect("met3", x - 0.4, lower.y1, x + 0.4, lower.y1 + CAPM_PLATE + 0.5)
+        cuts("via3", x - 0.4, lower.y1 + CAPM_PLATE + 0.1, x + 0.4, lower.y1 + CAPM_PLATE + 0.5)
+        rect("met4", x - 0.4, lower.y1 + CAPM_PLATE + 0.035, x + 0.4, lower.y1 + CAPM_PLATE + 0.565)
+        rect("met4", x - LINK / 2, lower.y1 + CAPM_PLATE + 0.035, x + LINK / 2, y)
 
     # cm along the top edge
-    rect("met3", -edge, c2[0].y1 + PLATE, edge, height)
+    rect("met3", -edge, c2[0].y1 + CAPM_PLATE, edge, height)
 
     # vg and vbn: bars joined across the axis, met3 past the tracks, met2 under cm to the top edge
     mn_bar = mn[0].bars["top"]
@@ -569,7 +516,7 @@ def main(path):
     label("met1", "vdd", 0, vdd_tap + 0.2)
     label("met1", "vss", 0, vss_tap + 0.2)
 
-    layout.write(path)
+    canvas.write(path)
 
 
 if __name__ == "__main__":

@@ -169,7 +169,7 @@ netlist as it is.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the top `brudiv.spice` that joins them, and `leaves.spice` that includes the blocks for a plain deck |
-| `layout/` | the klayout.db scripts of brudiv_core and brudiv_trim, and the picture script |
+| `layout/` | the klayout.db scripts of brudiv_core and brudiv_trim, their shared layer table, rules and device shapes (`kit.py`), and the picture script |
 | `rtl/` | `brudiv_ctrl.sv`, the serial register of the trim code and the enables |
 | `flow/` | the OpenROAD flow's configuration, constraints and timing script for brudiv_ctrl |
 | `benches/` | ngspice decks and the plain files that the command benches include: the rig, the pins, the control frame, the tank noise source and the replica devices |
