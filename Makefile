@@ -31,7 +31,7 @@ divider: all extract
 	cp $(DIVIDER_RUN)/lissajous.png build/divider_lissajous.png
 
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := brudiv_core brudiv_trim
+LAYOUT_CELLS := brudiv_core brudiv_trim brudiv_inj
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -39,12 +39,15 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 
+# brudiv_inj's configuration names the joined netlist as its extraction, so pex is emptied here to get Magic's
+build/pex/brudiv_inj.spice: EXTRACT_FLAGS = -D pex=
+
 # Magic's extraction through signoff, with the fingers joined again so that ngspice evaluates
 # one device where the layout has many
 extract: $(LAYOUT_CELLS:%=build/pex/%.spice)
 
 build/pex/%.spice: build/gds/%.gds cells/%.spice brudiv/fingers.py
-	$(SIGNOFF) extract signoff/$*.toml
+	$(SIGNOFF) extract signoff/$*.toml $(EXTRACT_FLAGS)
 	$(PYTHON) -m brudiv.fingers build/extracted/$*.spice $@
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst

@@ -22,10 +22,10 @@ needs no device in the tank.
  clk rst_n csb sdi -> [brudiv_ctrl] -> en inj_en d0..d4
 ```
 
-The core (brudiv_core) and the trim bank (brudiv_trim) are drawn by
-klayout.db scripts and are clean in KLayout's and Magic's DRC and in netgen's
-LVS. Every row of the divider simulates their extracted netlists, with the
-other blocks as hand-written subcircuits.
+The core (brudiv_core), the trim bank (brudiv_trim) and the injector
+(brudiv_inj) are drawn by klayout.db scripts and are clean in KLayout's and
+Magic's DRC and in netgen's LVS. Every row of the divider simulates their
+extracted netlists, with the other blocks as hand-written subcircuits.
 
 ## Results
 
@@ -73,14 +73,18 @@ that the model bench runs on the transistors at tt. The figures of each corner
 (code, power, injector current, headroom, lock edges, trim) are in
 `doc/results.rst`, generated from the same run.
 
-The drawn blocks' areas and wiring capacitance were measured on their extraction at
-commit 9a0ea2d. Most of the bank's wiring on tp and tn is the coupling from each
-tile's tank plate to its own switch node, which is part of the trim step.
+The core's and the bank's areas and wiring capacitance were measured on their
+extraction at commit 9a0ea2d, and the injector's on the layout of commit a23698e.
+Most of the bank's wiring on tp and tn is the coupling from each tile's tank
+plate to its own switch node, which is part of the trim step. Most of the
+injector's wiring on its gates is the met4 cover over their plates, which
+couples them to inj beside the MIM arrays.
 
-| Drawn block | Area | Wiring on tp and tn | DRC (KLayout, Magic), LVS | Own row |
+| Drawn block | Area | Wiring on its main nodes | DRC (KLayout, Magic), LVS | Own row |
 |---|---|---|---|---|
-| brudiv_core | 2605 µm² | 49.4 and 49.3 fF | clean, match | start-up at slow with the extracted core (at most 50 ns) |
-| brudiv_trim | 2478 µm² | 109.0 and 108.9 fF | clean, match | the bank alone is monotonic over 16 mismatch samples |
+| brudiv_core | 2605 µm² | tp 49.4 fF, tn 49.3 fF | clean, match | start-up at slow with the extracted core (at most 50 ns) |
+| brudiv_trim | 2478 µm² | tp 109.0 fF, tn 108.9 fF | clean, match | the bank alone is monotonic over 16 mismatch samples |
+| brudiv_inj | 2179 µm² | cm 32.1 fF, gi 101.7 fF, gp 74.1 fF | clean, match | the injector alone keeps 85 % of its schematic current at 4.8 GHz |
 
 Every planted fault is caught: the open Colpitts capacitor by LVS of
 brudiv_core, trim bit 4 built from 8 tiles (in the schematic and the layout
@@ -137,8 +141,8 @@ and the extraction were built.
 |---|---|
 | `make divider` | runs the whole divider with its control logic at the typical corner, prints the lock verdict at 4.788, 4.800 and 4.812 GHz and draws the Lissajous trace into `build/divider_lissajous.png` |
 | `make check` | builds the logic, the layouts and their extraction, runs the tests and runs `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws `build/gds/brudiv_core.gds` and `build/gds/brudiv_trim.gds` |
-| `make extract` | extracts both layouts through `signoff extract` and joins each transistor's fingers into one device (`build/pex/`) |
+| `make layout` | draws `build/gds/brudiv_core.gds`, `build/gds/brudiv_trim.gds` and `build/gds/brudiv_inj.gds` |
+| `make extract` | extracts the layouts through `signoff extract` and joins each transistor's fingers into one device (`build/pex/`) |
 | `make crossings` | runs each block's shortest bench at the crossed corners and writes `doc/crossings.rst` (outside CI) |
 | `make blocks` | block runs at typical: vg impedance at 4.8 GHz and the injected differential current at one phase |
 | `make model-sweeps` | the model's lock range against input amplitude and temperature at each corner and its window margin at each corner and crossing, with its block runs; writes `doc/model_sweeps.rst` and `doc/lockrange_amplitude.png` (outside CI) |
@@ -169,7 +173,7 @@ netlist as it is.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the top `brudiv.spice` that joins them, and `leaves.spice` that includes the blocks for a plain deck |
-| `layout/` | the klayout.db scripts of brudiv_core and brudiv_trim, their shared layer table, rules and device shapes (`kit.py`), and the picture script |
+| `layout/` | the klayout.db scripts of brudiv_core, brudiv_trim and brudiv_inj, their shared layer table, rules and device shapes (`kit.py`), and the picture script |
 | `rtl/` | `brudiv_ctrl.sv`, the serial register of the trim code and the enables |
 | `flow/` | the OpenROAD flow's configuration, constraints and timing script for brudiv_ctrl |
 | `benches/` | ngspice decks and the plain files that the command benches include: the rig, the pins, the control frame, the tank noise source and the replica devices |
