@@ -9,15 +9,11 @@ XCP inj gp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24 ; 0.55 pF
 XRP vbi gp vss sky130_fd_pr__res_high_po W=0.35 L=1 ; about 2 kohm, r c near 1.2 ns
 
 * complementary injector, both devices drive cm from one current
-XMI cm gi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=10.44 as=11.6 pd=76.64 ps=86.28
-XML cm gp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=54 nf=12 ad=7.83 as=8.7 pd=57.48 ps=65.18 ; 13x the reference diode, about 3.2 mA at tt
+XMI cm gi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=11.88 as=13.185 pd=77.28 ps=86.86
+XML cm gp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=54 nf=12 ad=8.91 as=10.215 pd=57.96 ps=67.54 ; 13x the reference diode, about 3.2 mA at tt
 
 * injection off: both gates held off, so the input reaches cm only through overlap capacitance
-XSN gi injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP gp injon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN gi injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.62 as=0.62 pd=4.62 ps=4.62
+XSP gp injon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.62 as=0.62 pd=4.62 ps=4.62
 
-* wire estimates
-Cw_gi gi vss 5f
-Cw_gp gp vss 5f
-Cw_cm cm vss 10f
 .ends brudiv_inj
