@@ -7,7 +7,7 @@ CTRL_COSIM_VVP := build/rtl/brudiv_ctrl_cosim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 DIVIDER_RUN := build/signoff/brudiv.sim.divider/spec/divider/tt
 
-.PHONY: all clean test check divider blocks plots layout extract crossings model-sweeps
+.PHONY: all clean test check divider blocks plots layout extract crossings model-sweeps trim-spread
 
 all: $(CTRL_COSIM_VVP)
 
@@ -50,6 +50,10 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice brudiv/fingers.py
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
 crossings: all extract
 	$(PYTHON) -m brudiv.crossings
+
+# trim codes 0 to 2 at slow over 16 mismatch samples, outside CI; writes doc/trim_spread.rst
+trim-spread: all extract
+	$(PYTHON) -m brudiv.trimspread --samples 16 --jobs 3
 
 # the model's lock range against input amplitude and temperature, and its window margin at every
 # corner and crossing, outside CI; writes doc/model_sweeps.rst and doc/lockrange_amplitude.png

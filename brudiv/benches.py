@@ -35,6 +35,13 @@ TRIM_VDD = 1.8
 FREE_STOP = 60e-9
 FREE_WINDOW = 10e-9
 
+# the third revision took up to 84 ns hot, so the start-up at the trimmed code runs 200 ns
+STARTUP_STOP = 200e-9
+STARTUP_WINDOW = 8e-9
+STARTUP_DRIFT_PCT = 1.0
+# a differential peak under the trim sweep's 50 mVpp floor is no oscillation
+STARTUP_FLOOR = 0.025
+
 DIVIDER_INPUTS = (4.788e9, 4.800e9, 4.812e9)
 WINDOW_INPUTS = (4.76e9, 4.84e9)
 FIT_STEP = 0.004
@@ -289,6 +296,64 @@ def free_running(point, code, temp=None, vdd=None):
     return free_run(point, code, temp, vdd)[0]
 
 
+# start-up at the trimmed code
+
+@dataclasses.dataclass(frozen=True)
+class Startup:
+    t90: float
+    amplitude: float
+    drift_pct: float
+
+    @property
+    def settled(self):
+        return self.amplitude >= STARTUP_FLOOR and abs(self.drift_pct) <= STARTUP_DRIFT_PCT
+
+
+def startup_figures(time, enable, tank, threshold, stop=STARTUP_STOP, window=STARTUP_WINDOW):
+    """Time from en to 90 % of the final envelope, the final envelope and its drift over the last window.
+
+    The envelope is the largest |tank| in a window, as the start-up deck takes it.
+    """
+    time, enable, tank = (np.asarray(values, dtype=float) for values in (time, enable, tank))
+    if time[-1] < stop * (1 - 1e-6) or time[0] > stop - 2 * window:
+        raise BenchError(f"the start-up record covers {1e9 * time[0]:.3g} to {1e9 * time[-1]:.3g} ns, "
+                         f"not the last {2e9 * window:g} ns before {1e9 * stop:g} ns")
+    envelope = np.abs(tank)
+    final = envelope[(time >= stop - window) & (time <= stop)].max()
+    before = envelope[(time >= stop - 2 * window) & (time < stop - window)].max()
+    drift = 100 * (final - before) / final if final > 0 else math.inf
+
+    rising = np.flatnonzero((enable[:-1] < threshold) & (enable[1:] >= threshold))
+    if not rising.size:
+        raise BenchError(f"en never rises through {threshold:g} V in the start-up record")
+    t_enable = time[rising[0] + 1]
+    reached = np.flatnonzero((time >= t_enable) & (envelope >= 0.9 * final))
+    t90 = time[reached[0]] - t_enable if reached.size else math.nan
+    return Startup(float(t90), float(final), float(drift))
+
+
+def trimmed_startup(point):
+    """Free-running start-up from en at the corner's own temperature and supply, at the 27 C code."""
+    setting = procedure(point, TRIM_TEMP, TRIM_VDD)
+    params = pin_params(setting.code, 0) | {"amplitude": 0}
+    lines = deck(point, "brudiv start-up at the trimmed code", ["pins.spice", "lock_code.spice"], params)
+    lines += control([("startup.txt", STARTUP_STOP, {})], [("enable", "v(en)"), ("tank", "v(xdut.tp)-v(xdut.tn)")])
+    text = simulate(point, "startup", lines)
+
+    time, enable, tank = lissajous.read_record(point.folder / "startup.txt", "enable", "tank")
+    found = startup_figures(time, enable, tank, point.vdd / 2)
+    print(f"startup_temp_c = {analysis_temperatures(text)[-1]:g}")
+    print(f"code = {setting.code}")
+    print(f"amplitude_mv = {1e3 * found.amplitude:.2f}")
+    print(f"final_drift_pct = {found.drift_pct:.3f}")
+    print(f"settled = {int(found.settled)}")
+    # a run that has not settled has no start-up time to give
+    if found.settled:
+        print(f"t90_ns = {1e9 * found.t90:.2f}")
+    else:
+        print(f"trimmed_startup: not settled within {1e9 * STARTUP_STOP:g} ns at code {setting.code}")
+
+
 # whole divider with its logic
 
 def frame_params(code):
@@ -539,7 +604,7 @@ def lock_range(point, code, name, temp=None, vdd=None):
     return Range(edges[0].inner, edges[1].inner, injector)
 
 
-COMMANDS = {"divider": divider, "window": window, "lockrange": lockrange}
+COMMANDS = {"divider": divider, "window": window, "lockrange": lockrange, "trimmed_startup": trimmed_startup}
 
 
 def run_command(commands, name, program):

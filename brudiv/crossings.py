@@ -9,15 +9,23 @@ from brudiv.results import list_table
 
 CONFIG = "crossings/brudiv.toml"
 CORNERS = ("slow_hot", "fast_hot_low_supply", "fast_cold_high_supply", "slow_low_passives", "fast_high_passives")
-# the shortest bench of each block, with the figures that judge it
+HOT_CORNERS = ("tt_hot_low_supply", "slow_hot", "fast_hot_low_supply")
+# the shortest bench of each block, with the figures that judge it and its crossings
 BENCHES = {
-    "startup": ("brudiv_core, brudiv_trim, brudiv_buf", ("t90_ns", "amplitude_mv", "swing_mvpp")),
-    "bank": ("brudiv_trim", ("min_step_ff", "step_ratio", "code0_ff", "code31_ff", "code0_us")),
-    "bias": ("brudiv_bias, brudiv_inj", ("bias_settle_ns", "injector_ma", "vbn_v")),
-    "bias_startup": ("brudiv_bias", ("cell_start_ua",)),
-    "blocks": ("brudiv_inj, brudiv_bias", ("zvg_ohm", "ieff_ma")),
+    "startup": ("brudiv_core, brudiv_trim, brudiv_buf", ("t90_ns", "amplitude_mv", "swing_mvpp"), CORNERS),
+    "bank": ("brudiv_trim", ("min_step_ff", "step_ratio", "code0_ff", "code31_ff", "code0_us"), CORNERS),
+    "bias": ("brudiv_bias, brudiv_inj", ("bias_settle_ns", "injector_ma", "vbn_v"), CORNERS),
+    "bias_startup": ("brudiv_bias", ("cell_start_ua",), CORNERS),
+    "blocks": ("brudiv_inj, brudiv_bias", ("zvg_ohm", "ieff_ma"), CORNERS),
+    "trimmed_startup": ("brudiv_core, brudiv_trim, brudiv_buf",
+                        ("t90_ns", "code", "amplitude_mv", "final_drift_pct"), HOT_CORNERS),
 }
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan)")
+TRIMMED_STARTUP = ("Free-running start-up from en at 125 C and 1.62 V, injection off and no input, at the",
+                   "code that the production procedure picks for the process at 27 C and 1.8 V. t90_ns is",
+                   "the time from en to 90 % of the final differential peak (amplitude_mv), taken as the",
+                   "largest one in the last 8 ns of a 200 ns run. A run whose peak moves by more than 1 %",
+                   "against the 8 ns before (final_drift_pct) is shown as not settled, with what it reached.")
 
 
 def run(bench, corner, signoff="signoff", config=CONFIG, out=None):
@@ -32,21 +40,32 @@ def run(bench, corner, signoff="signoff", config=CONFIG, out=None):
     return dict(FIGURE.findall(first[len(prefix):])), ""
 
 
-def table(results, revision):
+def cells(bench, keys, figures, failure):
+    """One row's cells; a start-up that has not settled shows no time."""
+    if figures is None:
+        return [f"failed: {failure}"] + [""] * (len(keys) - 1)
+    if bench == "trimmed_startup":
+        if figures.get("settled") not in ("0", "1"):
+            return [f"failed: settled = {figures.get('settled', 'none')}, not 0 or 1"] + [""] * (len(keys) - 1)
+        if figures["settled"] == "0":
+            figures = {key: value for key, value in figures.items() if key != "t90_ns"} | {"t90_ns": "not settled"}
+        elif "t90_ns" not in figures:
+            return ["failed: settled without a t90_ns"] + [""] * (len(keys) - 1)
+    return [figures.get(key, "none") for key in keys]
+
+
+def table(results, revision, benches=BENCHES):
     lines = ["Crossed corners", "===============", "",
              "Each block's shortest bench was run once at the crossings of process, supply,",
              "temperature and passives that the specification's ranges allow, beyond the three",
              f"sign-off corners, by ``make crossings`` on {date.today().isoformat()} at commit {revision}.",
              "The drawn core and trim bank are simulated as extracted, the other blocks as schematics.",
              "This file is written by ``python3 -m brudiv.crossings``.", ""]
-    for bench, (blocks, keys) in BENCHES.items():
+    for bench, (blocks, keys, corners) in benches.items():
         title = f"{bench} ({blocks})"
-        rows = []
-        for corner in CORNERS:
-            figures, failure = results[bench, corner]
-            cells = [figures.get(key, "none") for key in keys] if figures else [f"failed: {failure}"] + [""] * (len(keys) - 1)
-            rows.append([corner, *cells])
-        lines += [title, "-" * len(title), "", *list_table(["Crossing", *keys], rows), ""]
+        rows = [[corner, *cells(bench, keys, *results[bench, corner])] for corner in corners]
+        about = list(TRIMMED_STARTUP) + [""] if bench == "trimmed_startup" else []
+        lines += [title, "-" * len(title), "", *about, *list_table(["Crossing", *keys], rows), ""]
     return "\n".join(lines)
 
 
@@ -58,13 +77,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     results = {}
-    for bench in BENCHES:
-        for corner in CORNERS:
+    for bench, (_, _, corners) in BENCHES.items():
+        for corner in corners:
             results[bench, corner] = run(bench, corner, args.signoff)
             figures, failure = results[bench, corner]
             print(f"{bench} {corner}: " + (" ".join(f"{key}={value}" for key, value in figures.items()) if figures else f"failed: {failure}"))
     args.output.write_text(table(results, revision) + "\n")
-    failed = [key for key, (figures, _) in results.items() if figures is None]
+    failed = [(bench, corner) for (bench, corner), result in results.items()
+              if cells(bench, BENCHES[bench][1], *result)[0].startswith(("failed", "not settled"))]
     return 1 if failed else 0
 
 

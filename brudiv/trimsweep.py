@@ -91,28 +91,28 @@ def holds(time, code):
     return found
 
 
-def _schedule(time, code):
+def _schedule(time, code, last=HIGHEST_CODE):
     found = holds(time, code)
-    expected = list(range(LOWEST_CODE, HIGHEST_CODE + 1))
+    expected = list(range(LOWEST_CODE, last + 1))
     seen = [value for value, _, _ in found]
     if seen != expected:
         shown = " ".join(str(value) for value in seen) or "none"
         raise RecordError(
-            f"the record holds the codes {shown}, not {LOWEST_CODE} to {HIGHEST_CODE} in turn"
+            f"the record holds the codes {shown}, not {LOWEST_CODE} to {last} in turn"
         )
     return found
 
 
 # measurement
 
-def measure(time, tank, code):
-    """Free-running frequency and swing of every code over the last WINDOW of its slot."""
+def measure(time, tank, code, last=HIGHEST_CODE):
+    """Free-running frequency and swing of every code up to last, over the last WINDOW of its slot."""
     time = np.asarray(time, dtype=float)
     tank = np.asarray(tank, dtype=float)
     code = np.asarray(code, dtype=float)
 
     slots = []
-    for value, start, stop in _schedule(time, code):
+    for value, start, stop in _schedule(time, code, last):
         if stop - start < WINDOW:
             raise RecordError(
                 f"code {value} is held for {1e9 * (stop - start):.3g} ns, "
@@ -172,6 +172,14 @@ def report(sweep):
     return "\n".join(lines)
 
 
+def step_report(sweep):
+    """The table and each step by name, for a record of the lowest codes only."""
+    lines = report(sweep).splitlines()[:len(sweep.slots) + 1]
+    for slot, step in zip(sweep.slots, sweep.steps_pct):
+        lines.append(f"step_{slot.code}_to_{slot.code + 1}_pct = {step:.6g}")
+    return "\n".join(lines)
+
+
 def plot(sweeps, labels, path):
     """Free-running frequency against code, one curve a record, into a PNG file."""
     import matplotlib
@@ -199,7 +207,11 @@ def main(argv=None):
     parser.add_argument("records", nargs="*", help=f"records (default: $SIGNOFF_DIR/{RECORD})")
     parser.add_argument("--plot", help="draw frequency against code for every record into this PNG")
     parser.add_argument("--labels", help="comma-separated curve labels for --plot (default: the record names)")
+    parser.add_argument("--last", type=int, default=HIGHEST_CODE,
+                        help="the last code that the records hold; below 31 only the steps are printed")
     args = parser.parse_args(argv)
+    if not LOWEST_CODE < args.last <= HIGHEST_CODE:
+        parser.error(f"--last {args.last} lies outside {LOWEST_CODE + 1} to {HIGHEST_CODE}")
 
     if args.records:
         paths = [Path(record) for record in args.records]
@@ -217,11 +229,11 @@ def main(argv=None):
     for path in paths:
         try:
             time, tank, code = read_record(path, TANK, CODE)
-            sweeps.append(measure(time, tank, code))
+            sweeps.append(measure(time, tank, code, args.last))
         except ValueError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
-        print(report(sweeps[-1]))
+        print(report(sweeps[-1]) if args.last == HIGHEST_CODE else step_report(sweeps[-1]))
     if args.plot:
         plot(sweeps, labels, args.plot)
     return 0

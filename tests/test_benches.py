@@ -2,6 +2,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from brudiv import benches
@@ -141,3 +142,47 @@ def test_smaller_range_is_reported():
 
     for ranges in ([wide, narrow], [narrow, wide]):
         assert benches.lissajous.worst(ranges, "min", key="percent") is narrow
+
+
+# start-up at the trimmed code
+
+def startup_record(growth, stop=200e-9, final=0.4, t_enable=2.05e-9):
+    time = np.arange(0, stop + 1e-12, 5e-12)
+    enable = np.where(time >= t_enable, 1.62, 0.0)
+    envelope = final * np.clip(np.exp((time - t_enable - growth) / 5e-9), 0, 1)
+    return time, enable, envelope * np.sin(2 * np.pi * 2.4e9 * time)
+
+
+def test_startup_time_from_enable():
+    found = benches.startup_figures(*startup_record(40e-9), 0.81)
+
+    assert found.settled
+    assert found.t90 == pytest.approx(40e-9 - 5e-9 * math.log(1 / 0.9), abs=0.1e-9)
+    assert found.amplitude == pytest.approx(0.4, rel=1e-3)
+
+
+def test_growing_startup_has_not_settled():
+    found = benches.startup_figures(*startup_record(195e-9), 0.81)
+
+    assert not found.settled
+    assert found.drift_pct > 1
+
+
+def test_dead_core_has_not_settled():
+    time, enable, tank = startup_record(40e-9)
+    found = benches.startup_figures(time, enable, 1e-6 * tank * np.exp(-time / 20e-9), 0.81)
+
+    assert not found.settled
+    assert found.amplitude < benches.STARTUP_FLOOR
+
+
+def test_short_startup_record_fails():
+    with pytest.raises(benches.BenchError, match="covers"):
+        benches.startup_figures(*startup_record(40e-9, stop=150e-9), 0.81)
+
+
+def test_startup_needs_enable():
+    time, enable, tank = startup_record(40e-9)
+
+    with pytest.raises(benches.BenchError, match="never rises"):
+        benches.startup_figures(time, 0 * enable, tank, 0.81)

@@ -163,3 +163,33 @@ def test_garbled_record(garble, message, tmp_path, capsys):
     captured = capsys.readouterr()
     assert message in captured.err
     assert captured.out == ""
+
+
+# records of the lowest codes only
+
+def lowest_codes(case, last):
+    time, tank, code = synthesise(case)
+    keep = time < RECORD["first_hold"] + last * RECORD["slot"]
+    return time[keep], tank[keep], code[keep]
+
+
+def test_short_record_gives_its_steps(tmp_path, capsys):
+    case = CASES["sweep"][0]
+    path = write_record(tmp_path / trimsweep.RECORD, *lowest_codes(case, 2))
+
+    assert trimsweep.main([str(path), "--last", "2"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(figures) == {"step_0_to_1_pct", "step_1_to_2_pct"}
+    assert float(figures["step_0_to_1_pct"]) == pytest.approx(case["step_first_pct"], abs=2e-3)
+
+
+def test_short_record_needs_its_last_code(tmp_path, capsys):
+    path = write_record(tmp_path / trimsweep.RECORD, *lowest_codes(CASES["sweep"][0], 1))
+
+    assert trimsweep.main([str(path), "--last", "2"]) == 2
+    assert "not 0 to 2" in capsys.readouterr().err
+
+
+def test_full_record_is_not_a_short_one():
+    with pytest.raises(RecordError, match="not 0 to 2"):
+        trimsweep.measure(*synthesise(CASES["sweep"][0]), last=2)
