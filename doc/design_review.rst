@@ -355,3 +355,146 @@ Review of the third revision
        the bank's loss at code 0 falls from 62 to 6.2 µS at tt.
      - ``startup`` row at slow over 16 samples; the bank bench's
        conductance at code 0
+
+Found in the runs of the third revision
+---------------------------------------
+
+These findings were read from the logs and netlists of the third revision
+(commit 1abca0f): the fresh-clone sign-off, free-running start-ups at 125 C and
+1.62 V at several codes, the model's free run at ff, 125 C, 1.62 V with the input
+present and absent, and the trim bench at slow over four mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Free-running at 125 C and 1.62 V, the start-up slows as the code rises,
+       because the on tiles' switch loss lowers the loop gain. At ss, code 4
+       reached 90 % in 40.3 ns and code 16 in 83.2 ns, and at code 28 the
+       core did not oscillate. At tt code 15 took 49.2 ns and at ff code 28
+       took 73.4 ns. The start-up row at slow and -40 C is met.
+     - medium
+     - The core must oscillate at every window point at the code that the
+       procedure picks for its process, and that start-up time is printed at
+       125 C and 1.62 V. The tails stay on iref (X1).
+     - ``make crossings`` (``trimmed_startup``, the hot start-up at each
+       process's own code); ``startup`` row at slow over 16 samples
+   * - W2
+     - The fresh-clone sign-off of commit 9a0ea2d took 155.3 CPU-minutes. A
+       2-core machine that runs the benches 1.4 times slower would need about
+       110 of CI's 120 minutes, with three blocks and the macro still to be
+       extracted.
+     - high
+     - The whole sign-off, with every block drawn and the macro's row, must
+       take at most 90 CPU-minutes. Every extracted netlist has its fingers
+       joined, and the macro row runs at 4.800 GHz only.
+     - the fresh-clone CI run on two cores; the CPU table of the README
+   * - W3
+     - The trim step at slow is 0.6982 % at nominal against the 0.7 % row.
+       Four mismatch samples gave 0.6974 to 0.7000 % (sigma 0.0011 %), so a
+       few dies in a hundred at slow would exceed the row at code 0.
+     - low
+     - The row is judged at nominal, as the specification states it. The
+       spread is measured outside CI, and the step's composition is the
+       lever that would close it.
+     - ``make trim-spread`` (codes 0 to 2 at slow over 16 samples,
+       ``doc/trim_spread.rst``)
+   * - W4
+     - With inj_en low and the 4.8 GHz input present, the injector still
+       reached cm. Its NMOS gate, AC-coupled from inj and biased from cm,
+       conducted on the input's peaks, and its Cgd fed the input through. At
+       ff, 125 C, 1.62 V and code 28 the free tank was pulled by ±0.15 % in
+       frequency and ±7 % in envelope at the 44 ns difference period, and the
+       model's free run there never settled. At tt, 27 C and code 15 the tank
+       locked to half the input from 0.105 % away with injection off.
+     - medium
+     - inj_en low holds both injector gates off (the NMOS gate at vss, the
+       PMOS gate at vdd), so the input reaches cm only through off-state
+       capacitance. At the code nearest 2.40 GHz at every corner, the
+       free-running frequency with the input present must stay within 0.05 %
+       (a tenth of a step) of its value with the input absent, and the
+       amplitude must settle as it does without the input.
+     - the ``lockrange`` bench's free-running shift with the input present
+       and absent at inj_en low (``free_shift_pct``); ``make model-sweeps``
+
+Review of the fourth revision
+-----------------------------
+
+The plan of the fourth revision (a core tail that rises with temperature for
+the hot start-up, a complementary injector for power, the CPU budget and the
+macro) was checked by hand calculation against the third revision's measured
+figures and the kit's model files, and the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A constant-gm share in the core tails follows the cell's current, which
+       is 0.62, 0.99 and 1.43 of its typical value at slow and -40 C, at ss
+       and 125 C, and at ff and 125 C. Half the tail on that share would slow
+       the slowest of 16 start-ups from 31.6 to about 46 ns and give nothing
+       at ss and 125 C, while code 28 at ff and 125 C would need at least
+       0.4 mA, the tail current that lost the window there.
+     - high
+     - The tails stay on iref. The hot budget applies at the code that each
+       process picks, and the other levers (lower loss in the on tiles, a
+       wider pair) are judged against the trim ratio's spread first.
+     - ``startup`` row at slow over 16 samples; ``make crossings``
+       (``trimmed_startup``)
+   * - X2
+     - The trim range at fast (8.052 %) moves by 0.85 of any relative change
+       in the mean trim ratio, so 0.76 % less ratio spends its margin. The
+       pair is in triode at its peaks there (\|Vt\| − 2A = −0.19 V), and 5 %
+       more swing at code 0 costs about 1.3 % of ratio, so a tail share above
+       about 0.1 fails the range row.
+     - high
+     - Every change to the tail, the pair or the swing is judged against
+       ``trim_range`` at fast, beside the lock range and the window.
+     - ``trim_step`` and ``trim_range`` at fast
+   * - X3
+     - The power plan counted only the new PMOS gate at inj. The NMOS gate
+       presents about 185 fF with its Miller term and the PMOS about 90 fF
+       more, so both gates see about 0.79 of the 100 Ω source instead of
+       0.89, which costs about 13 % of the lock range at fast (4.93 to about
+       4.3 %). Two thirds of the injector current then gives 11.4 mW, not 11,
+       and a PMOS gate behind 4 kΩ and 0.8 pF would settle about 16 ns after
+       en without any row seeing it.
+     - medium
+     - The injector is sized on the total capacitance at inj, with the lock
+       range at fast as the constraint, and the buffer can give up a quarter
+       of its current. The PMOS gate's network settles within 1.5 ns and is
+       part of the bias-at-enable row.
+     - ``lockrange`` bench at fast; ``power`` row at tt;
+       ``bias_at_enable`` row
+   * - X4
+     - A macro row at typical on Magic's netlist, with every finger a device,
+       would take about 16 CPU-minutes (2.3 times the joined netlist), and
+       five extracted blocks add 5 to 15 % to most benches. Separate budgets
+       of 90 and 10 CPU-minutes would not hold (110 to 125 estimated).
+     - medium
+     - One budget of 90 CPU-minutes covers every drawn block and the macro's
+       row. Every extracted netlist has its fingers joined, and the macro row
+       runs at 4.800 GHz with the typical code.
+     - the fresh-clone CI run on two cores; the CPU table of the README
+   * - X5
+     - The kit's mismatch term gives a 3.12 µm unit a sigma of 0.90 %, so the
+       code-0 step (one tile) would vary by 0.64 % of itself and one sample in
+       three at slow would exceed 0.7 %. Four samples measured far less
+       (sigma 0.0011 % of frequency, 0.16 % of the step), which still leaves
+       only 1.6 sigma to the row.
+     - low
+     - As for W3, the row is judged at nominal and the spread is measured
+       outside CI.
+     - ``make trim-spread`` (``doc/trim_spread.rst``)
