@@ -163,6 +163,14 @@ and the smaller is reported. The largest trim step is 0.668 % at tt, 0.698 % at
 slow and 0.580 % at fast, each at the step from code 0 to code 1, and the range
 each way is 8.82, 9.15 and 8.05 %, so both trim rows hold at every corner.
 
+The step row is judged at nominal, as the specification states it. Over 16
+mismatch samples at slow (``make trim-spread`` at commit 1476872, extracted core
+and trim, ``doc/trim_spread.rst``), the step from code 0 to code 1 has a mean of
+0.6989 % and a sigma of 0.0011 %, from 0.6972 to 0.7011 %, beside the nominal
+0.698 % of the fresh-clone run of commit 9a0ea2d (extracted core and trim). Two
+of the 16 samples exceed 0.7 % at that step, and one at the step from code 1 to
+code 2. The nominal margin of 0.002 % is less than two sigma of this spread.
+
 .. include:: results.rst
    :start-line: 3
 

@@ -91,7 +91,8 @@ bench. The open rows are listed, with
 their reasons, in `signoff/pending`. The design failures met on the way, the
 attempts at the trim step and at the lock range at fast, and the factor that
 the first lock-range form missed are in `doc/failures.rst`. The crossed corners are in
-`doc/crossings.rst`, and the model's sweeps over input amplitude, temperature
+`doc/crossings.rst`, the trim step's spread over mismatch at slow in
+`doc/trim_spread.rst`, and the model's sweeps over input amplitude, temperature
 and the window's margin in `doc/model_sweeps.rst`.
 
 ### Run time
@@ -139,7 +140,8 @@ and the extraction were built.
 | `make check` | builds the logic, the layouts and their extraction, runs the tests and runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws `build/gds/brudiv_core.gds` and `build/gds/brudiv_trim.gds` |
 | `make extract` | extracts both layouts through `signoff extract` and joins each transistor's fingers into one device (`build/pex/`) |
-| `make crossings` | runs each block's shortest bench at the crossed corners and writes `doc/crossings.rst` (outside CI) |
+| `make crossings` | runs each block's shortest bench at the crossed corners, and the free-running start-up at 125 C and 1.62 V at each process's own code, and writes `doc/crossings.rst` (outside CI) |
+| `make trim-spread` | runs trim codes 0 to 2 at the slow corner over 16 mismatch samples and writes the steps' spread into `doc/trim_spread.rst` (outside CI) |
 | `make blocks` | block runs at typical: vg impedance at 4.8 GHz and the injected differential current at one phase |
 | `make model-sweeps` | the model's lock range against input amplitude and temperature at each corner and its window margin at each corner and crossing, with its block runs; writes `doc/model_sweeps.rst` and `doc/lockrange_amplitude.png` (outside CI) |
 | `make plots` | redraws the datasheet's curves from the last sign-off run, and the layout pictures |
@@ -175,6 +177,6 @@ netlist as it is.
 | `benches/` | ngspice decks and the plain files that the command benches include: the rig, the pins, the control frame, the tank noise source and the replica devices |
 | `brudiv/` | the Lissajous lock measurement, the production trim fit, the Adler model and its benches and sweeps, the command benches, the rtl and flow benches, the results tables, the finger joining of the extraction, the noise source and the crossings run |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `crossings/` | the configuration of the crossed corners and the model's sweeps, outside CI |
-| `doc/` | datasheet, generated results, design review, design failures, crossings, model sweeps and pictures |
+| `crossings/` | the configuration of the crossed corners, the model's sweeps and the trim spread, outside CI |
+| `doc/` | datasheet, generated results, design review, design failures, crossings, model sweeps, trim spread and pictures |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
