@@ -306,4 +306,7 @@ Known limits
 - At the crossed corners ss, 125 C, 1.62 V and ff, 125 C, 1.98 V with high
   passives the free-running start-up is slower than 50 ns (``doc/crossings.rst``).
   The start-up row applies at slow and -40 C, and a locked start is seeded by
-  the injection.
+  the injection. At 125 C and 1.62 V with the code that the trim picks for
+  each process, the start-up takes 47.2 ns at tt (code 15), 39.3 ns at ss with
+  high passives (code 4) and 68.6 ns at ff with low passives (code 28)
+  (``make crossings`` at commit 1476872, extracted core and trim).
