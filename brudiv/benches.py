@@ -558,37 +558,91 @@ def _unwrapped(phases_deg):
     return phases[0] + (phases - phases[0] + 90) % 180 - 90
 
 
+def beat_edge(f_in, f_out, half, direction):
+    """The input frequency of the lock edge beyond which an unlocked run at f_in beats at f_out.
+
+    Adler's beat sqrt(D^2 - H^2), with H the fit's half range at the output, puts the run
+    sqrt(H^2 + b^2) - H beyond the edge at the output, twice that at the input.
+    """
+    beat = abs(f_out - f_in / 2)
+    return f_in - direction * 2 * (math.hypot(half, beat) - half)
+
+
+def beats_edge(first, second, direction):
+    """The lock edge from the beats of two unlocked runs, (f_in, f_out) each, with no fitted half range.
+
+    Each gives (f_in/2 - c)^2 - b^2 = H^2, so their difference is linear in the lock centre c.
+    """
+    (f1, o1), (f2, o2) = first, second
+    b1, b2 = abs(o1 - f1 / 2), abs(o2 - f2 / 2)
+    if f1 == f2:
+        return None
+    centre = ((f1 / 2) ** 2 - (f2 / 2) ** 2 - b1 ** 2 + b2 ** 2) / (f1 - f2)
+    square = (f1 / 2 - centre) ** 2 - b1 ** 2
+    if not square > 0:
+        return None
+    return 2 * (centre + direction * math.sqrt(square))
+
+
 @dataclasses.dataclass
 class Edge:
     direction: int
     inner: float
+    half: float = math.nan
     outer: float = None
     probes: int = 0
+    estimate: float = None
+    guessed: bool = False
+    confirm: bool = False
+    beats: list = dataclasses.field(default_factory=list)
 
     def bracketed(self, centre):
         return self.outer is not None and abs(self.outer - self.inner) <= EDGE_RESOLUTION * centre * 1.0001
 
     def probes_for(self, predicted, centre):
-        """Both sides of the predicted edge first, then steps out or in until a bracket, then halving."""
-        step = 2 * EDGE_MARGIN * centre
+        """Just beyond the predicted edge first, then steps out, each twice the last, until a run
+        slips, then the edge that its beat gives, then halving; every probe lies inside the bracket
+        by half the resolution."""
+        resolution = EDGE_RESOLUTION * centre
         if self.probes == 0:
-            return [predicted - self.direction * step / 2, predicted + self.direction * step / 2]
+            return [predicted + self.direction * EDGE_MARGIN * centre]
         if self.outer is None:
-            return [self.inner + self.direction * step]
-        if abs(self.outer - self.inner) > step * 1.0001:
-            return [self.outer - self.direction * step]
-        return [(self.inner + self.outer) / 2]
+            # a run that slips gives its distance to the edge, so overshooting costs little
+            return [self.inner + self.direction * 2 ** self.probes * EDGE_MARGIN * centre]
+        width = abs(self.outer - self.inner)
+        if self.confirm or width <= 2 * resolution:
+            probe = self.inner + self.direction * resolution
+        elif self.estimate is not None:
+            probe = self.estimate - self.direction * resolution / 2
+            self.guessed = True
+        else:
+            probe = (self.inner + self.outer) / 2
+        self.estimate, self.confirm = None, False
+        low, high = sorted((self.inner + self.direction * resolution / 2, self.outer - self.direction * resolution / 2))
+        return [min(max(probe, low), high)]
 
     def take(self, run):
         self.probes += 1
+        guessed, self.guessed = self.guessed, False
         if run.lock is None:
             raise BenchError(f"no lock reading at {run.f_in / 1e9:.4f} GHz: {run.fault}")
         if (run.f_in - self.inner) * self.direction <= 0:
             print(f"a probe at {run.f_in / 1e9:.4f} GHz fell inside the locked {self.inner / 1e9:.4f} GHz and is not used")
         elif run.locked:
             self.inner = run.f_in
+            # a lock just inside the beat's edge is most likely bracketed by one run just outside it
+            self.confirm = guessed
         elif self.outer is None or (self.outer - run.f_in) * self.direction > 0:
             self.outer = run.f_in
+            measured = getattr(run.lock, "f_out_measured", None)
+            if measured is None:
+                return
+            self.beats.append((run.f_in, measured))
+            # two beats need no half range, and one that falls outside the bracket is not used
+            found = beats_edge(*self.beats[-2:], self.direction) if len(self.beats) > 1 else None
+            if found is None or not (found - self.inner) * self.direction > 0 > (found - self.outer) * self.direction:
+                found = beat_edge(run.f_in, measured, self.half, self.direction) if math.isfinite(self.half) else None
+            self.estimate = found
 
 
 def lock_range(point, code, name, temp=None, vdd=None):
@@ -608,7 +662,7 @@ def lock_range(point, code, name, temp=None, vdd=None):
     print(f"{name}: Adler fit half range {100 * 2 * half / centre:.3f} %, path phase {theta:.2f} deg, "
           f"edges predicted at {predicted[0] / 1e9:.4f} and {predicted[1] / 1e9:.4f} GHz")
 
-    edges = [Edge(-1, min(run.f_in for run in locked)), Edge(+1, max(run.f_in for run in locked))]
+    edges = [Edge(-1, min(run.f_in for run in locked), half), Edge(+1, max(run.f_in for run in locked), half)]
     for step in range(EDGE_RUNS):
         active = [edge for edge in edges if not edge.bracketed(centre) and edge.probes < EDGE_RUNS]
         if not active:

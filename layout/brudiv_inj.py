@@ -9,8 +9,8 @@ from kit import CAPM_PLATE, CAPM_SPACE, COVER_INSET, END_STRIP, STRIP, WELL, Can
 SIZES = {
     "xmi": {"w": 72, "nf": 16},
     "xml": {"w": 54, "nf": 12},
-    "xsn": {"w": 2, "nf": 1},
-    "xsp": {"w": 2, "nf": 1},
+    "xsn": {"w": 40, "nf": 8},
+    "xsp": {"w": 80, "nf": 16},
     "xcc": {"units": 36, "columns": 6},
     "xcp": {"units": 24, "columns": 6},
     "xrf": {"w": 0.35, "l": 1},

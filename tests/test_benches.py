@@ -1,4 +1,5 @@
 import math
+import types
 import re
 from pathlib import Path
 
@@ -127,6 +128,63 @@ def test_edge_search_is_bounded_and_conservative_when_badly_predicted(direction,
     assert (edge_ghz - edge.inner) * direction >= 0
     if edge.outer is not None:
         assert (edge.outer - edge_ghz) * direction > 0
+
+
+class Slipping:
+    """An Adler divider locked within half_ghz of centre_ghz at the output, beating outside it."""
+
+    def __init__(self, centre_ghz, half_ghz):
+        self.centre, self.half = centre_ghz, half_ghz
+
+    def run(self, f_in):
+        offset = f_in / 2 - self.centre / 2
+        probe = Probe(f_in, abs(offset) <= self.half)
+        beat = math.sqrt(max(offset ** 2 - self.half ** 2, 0.0))
+        probe.lock = types.SimpleNamespace(f_out_measured=f_in / 2 - math.copysign(beat, offset))
+        return probe
+
+
+def slip_search(direction, fit_half_ghz):
+    divider = Slipping(4.78, 0.072)
+    predicted = 4.80 + direction * 2 * fit_half_ghz
+    edge = benches.Edge(direction, 4.80, fit_half_ghz)
+    while not edge.bracketed(4.8) and edge.probes < benches.EDGE_RUNS:
+        for probe in edge.probes_for(predicted, 4.8):
+            edge.take(divider.run(probe))
+    return edge
+
+
+@pytest.mark.parametrize("direction", [+1, -1])
+@pytest.mark.parametrize("fit_half_ghz", [0.054, 0.06, 0.072, 0.08, 0.09])
+def test_edge_search_follows_the_beat_of_a_slipping_run(direction, fit_half_ghz):
+    edge = slip_search(direction, fit_half_ghz)
+    edge_ghz = 4.78 + direction * 2 * 0.072
+
+    assert edge.bracketed(4.8)
+    assert (edge_ghz - edge.inner) * direction >= 0
+    assert (edge.outer - edge_ghz) * direction > 0
+
+
+@pytest.mark.parametrize("direction", [+1, -1])
+def test_edge_search_with_a_true_half_range_takes_four_runs(direction):
+    assert slip_search(direction, 0.072).probes <= 4
+
+
+def test_two_beats_give_the_edge_without_a_half_range():
+    divider = Slipping(4.78, 0.072)
+
+    for direction in (+1, -1):
+        runs = [(f_in, divider.run(f_in).lock.f_out_measured) for f_in in (4.78 + direction * 0.2, 4.78 + direction * 0.16)]
+        assert benches.beats_edge(*runs, direction) == pytest.approx(4.78 + direction * 0.144, abs=1e-9)
+
+
+def test_beat_gives_the_edge_of_an_adler_divider():
+    divider = Slipping(4.78, 0.072)
+
+    for direction in (+1, -1):
+        f_in = 4.78 + direction * 0.2
+        estimate = benches.beat_edge(f_in, divider.run(f_in).lock.f_out_measured, 0.072, direction)
+        assert estimate == pytest.approx(4.78 + direction * 0.144, abs=1e-9)
 
 
 def test_probe_inside_the_locked_edge_is_not_taken():
