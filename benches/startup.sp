@@ -14,7 +14,8 @@ brudiv start-up from enable, injection off
 
 .control
 save v(vdd) v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
-tran 5p 100n 0 5p
+* a 10 ps step moved t90 at slow by 0.02 ns against 5 ps
+tran 10p 100n 0 10p
 
 let half = v(vdd)[0] / 2
 let envelope = abs(v(xdut.tp) - v(xdut.tn))

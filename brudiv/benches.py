@@ -16,6 +16,10 @@ VVP = ROOT / "build" / "rtl" / "brudiv_ctrl_cosim.vvp"
 
 INPUT_AMPLITUDE = 0.2
 STEP = 5e-12
+# Lock runs take twice the step: the trapezoidal rule then runs the tank 0.12 % slow, which the
+# procedure run at the same step trims out, and moved the lock range at tt by 0.055 % (6.163 to
+# 6.108 %). Frequencies read on their own (free runs, held tank) keep the finer step.
+LOCK_STEP = 10e-12
 EDGE = 100e-12
 # pin edges sit half a noise step off the noise source's 100 ps grid, because coincident
 # breakpoints stop ngspice with a time step too small
@@ -105,7 +109,7 @@ def deck(point, title, includes, params, temp=None, vdd=None, rig=("noise_source
     return lines
 
 
-def control(runs, vectors, measures=()):
+def control(runs, vectors, measures=(), step=STEP):
     """runs: [(record, stop, {param: value})]; each run resets and reruns the transient with its changes."""
     probed = " ".join([vector for _, vector in vectors] + list(measures))
     # the replica devices are read after an operating point, never during the transient
@@ -116,7 +120,7 @@ def control(runs, vectors, measures=()):
         if index:
             lines.append("reset")
         # reset drops the saved device currents, so the list is given again for every run
-        lines += ["save " + " ".join(saved), f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
+        lines += ["save " + " ".join(saved), f"tran {step:g} {stop:.6g} 0 {step:g}",
                   *(f"let {name} = {expression}" for name, expression in vectors if name != expression),
                   f"wrdata {record} " + " ".join(name for name, _ in vectors)]
         lines += [line.replace("{run}", str(index)) for line in measures]
@@ -163,7 +167,7 @@ def procedure_frequencies(point, temp=None, vdd=None):
     stop = PROCEDURE_SWITCH + PROCEDURE_SETTLE + PROCEDURE_WINDOW
     params = pin_params(first, 0) | {"t_switch": PROCEDURE_SWITCH, "bit4_late": code_bits(second)["bit4"]}
     lines = deck(point, "brudiv trim procedure", ["pins.spice", "procedure_code.spice"], params, temp, vdd)
-    lines += control([("procedure.txt", stop, {})], TANK_VECTORS)
+    lines += control([("procedure.txt", stop, {})], TANK_VECTORS, step=LOCK_STEP)
     text = simulate(point, "procedure", lines)
 
     time, _, tank = lissajous.read_record(point.folder / "procedure.txt", "inj", "tank")
@@ -271,7 +275,7 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
     stop = lock_stop(T_EN, inputs, free_running)
     lines = deck(point, f"brudiv lock {name}", ["pins.spice", "lock_code.spice"], pin_params(code, 1, inputs[0]), temp, vdd)
     runs = [(f"{name}{index}.txt", stop, {"fin": f_in}) for index, f_in in enumerate(inputs)]
-    text = simulate(point, name, lines + control(runs, LOCK_VECTORS, lock_measures(T_EN, stop)))
+    text = simulate(point, name, lines + control(runs, LOCK_VECTORS, lock_measures(T_EN, stop), LOCK_STEP))
 
     results = []
     for index, f_in in enumerate(inputs):
@@ -355,7 +359,7 @@ def trimmed_startup(point):
     setting = procedure(point, TRIM_TEMP, TRIM_VDD)
     params = pin_params(setting.code, 0) | {"amplitude": 0}
     lines = deck(point, "brudiv start-up at the trimmed code", ["pins.spice", "lock_code.spice"], params)
-    lines += control([("startup.txt", STARTUP_STOP, {})], [("enable", "v(en)"), ("tank", "v(xdut.tp)-v(xdut.tn)")])
+    lines += control([("startup.txt", STARTUP_STOP, {})], [("enable", "v(en)"), ("tank", "v(xdut.tp)-v(xdut.tn)")], step=LOCK_STEP)
     text = simulate(point, "startup", lines)
 
     time, enable, tank = lissajous.read_record(point.folder / "startup.txt", "enable", "tank")
@@ -444,7 +448,7 @@ def divider_run(point, code, f_in, free, headroom):
         window = f"from={start + SETTLE:.6g} to={stop:.6g}"
         measures += ["let half = v(vdd)[0] / 2"] + [line.replace("{window}", window) for line in HEADROOM]
     lines = deck(point, "brudiv divider with its logic", includes, frame_params(code) | {"fin": f_in})
-    text = simulate(point, name, lines + control([(f"{name}.txt", stop, {})], LOCK_VECTORS, measures))
+    text = simulate(point, name, lines + control([(f"{name}.txt", stop, {})], LOCK_VECTORS, measures, LOCK_STEP))
     run = read_lock(point, point.folder / f"{name}.txt", f_in, start, stop, text, 0, plot=headroom)
     report_run("divider", run)
     if headroom:

@@ -144,7 +144,8 @@ def code_sweep(point, centre):
     codes = list(range(max(centre - SWEEP_REACH, 0), min(centre + SWEEP_REACH, 31) + 1))
     sources, stop = sweep_sources(codes)
     lines = deck(point, "brudiv code sweep", [], {"fin": 4.8e9, "amplitude": 0}) + sources
-    lines += [f".tran {benches.STEP:g} {stop:.6g} 0 {benches.STEP:g}",
+    # the procedure's step, so that both read the same tank
+    lines += [f".tran {benches.LOCK_STEP:g} {stop:.6g} 0 {benches.LOCK_STEP:g}",
               ".control", "set num_threads=1",
               "save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.tp) v(xdut.tn)",
               "run",
