@@ -46,7 +46,7 @@ extract: $(LAYOUT_CELLS:%=build/pex/%.spice)
 
 build/pex/%.spice: build/gds/%.gds cells/%.spice brudiv/fingers.py
 	$(SIGNOFF) extract signoff/$*.toml -D pex=
-	$(PYTHON) -m brudiv.fingers build/extracted/$*.spice $@
+	$(PYTHON) -m brudiv.fingers build/extracted/$*.spice $@ --schematic cells/$*.spice
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
 crossings: all extract

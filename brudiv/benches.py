@@ -149,6 +149,14 @@ def measured(text, name, run=None):
     return float(found[0])
 
 
+def injector_current(text, run=None):
+    """The injector's drain current of a run with injection on; ngspice reads a device it can't find as 0."""
+    current = measured(text, "injector", run)
+    if not current > 0:
+        raise BenchError(f"the injector current reads {current:g} A with injection on: is {INJECTOR_ID} in the netlist?")
+    return current
+
+
 def analysis_temperatures(text):
     return sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)})
 
@@ -246,7 +254,7 @@ def lock_measures(start, stop):
 
 def read_lock(point, record, f_in, start, stop, text, index, plot=False):
     """The lock of one run from its record, with its supply and injector current from the log."""
-    run = Run(f_in, supply=-measured(text, "supply", index), injector=measured(text, "injector", index))
+    run = Run(f_in, supply=-measured(text, "supply", index), injector=injector_current(text, index))
     try:
         time, inject, output = lissajous.read_record(record, "inj", "out")
         _, _, tank = lissajous.read_record(record, "inj", "tank")

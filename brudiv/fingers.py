@@ -12,11 +12,26 @@ class NetlistError(ValueError):
     pass
 
 
-def merge(text, source="netlist"):
+def schematic_names(text):
+    """The schematic's transistors by their nets and model, for those that are alone in having them."""
+    found = {}
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        match = MOS.match(line)
+        if match and "fet_" in line:
+            name, drain, gate, source_net, bulk, model, _ = match.groups()
+            key = (frozenset((drain.lower(), source_net.lower())), gate.lower(), bulk.lower(), model.lower())
+            found[key] = None if key in found else name
+    return {key: name for key, name in found.items() if name}
+
+
+def merge(text, source="netlist", names=None):
     """Join the fingers that Magic writes as separate transistors into one multi-finger device.
 
     Fingers share gate, bulk, model and length and connect the same two nets, in either order.
-    Every other line, the parasitic capacitors among them, is kept as it is.
+    Every other line, the parasitic capacitors among them, is kept as it is. A joined device
+    whose nets and model match one schematic transistor of names takes its name, so that
+    benches can probe it as in the schematic.
     """
     lines, groups, order = [], {}, []
     inside = False
@@ -29,7 +44,7 @@ def merge(text, source="netlist"):
         if word == ".ends":
             if not inside:
                 raise NetlistError(f"{source}, line {number}: .ends with no .subckt")
-            lines += [_device(index, groups[key]) for index, key in enumerate(order)]
+            lines += [_device(_name(index, key, names), groups[key]) for index, key in enumerate(order)]
             inside = False
         if inside and word.startswith("x") and "fet_" in line:
             match = MOS.match(line)
@@ -58,7 +73,12 @@ def merge(text, source="netlist"):
     return "\n".join(lines) + "\n"
 
 
-def _device(index, fingers):
+def _name(index, key, names):
+    nets, gate, bulk, model, _ = key
+    return (names or {}).get((frozenset(net.lower() for net in nets), gate.lower(), bulk.lower(), model), f"XF{index}")
+
+
+def _device(name, fingers):
     drain, gate, source, bulk, model, first = fingers[0]
     total = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
     for finger_drain, _, _, _, _, sizes in fingers:
@@ -68,7 +88,7 @@ def _device(index, fingers):
         for drain_key, source_key in SIDES:
             total[drain_key] += sizes[source_key if flipped else drain_key]
             total[source_key] += sizes[drain_key if flipped else source_key]
-    return (f"XF{index} {drain} {gate} {source} {bulk} {model} l={first['l']:.6g} w={total['w']:.6g} nf={len(fingers)} "
+    return (f"{name} {drain} {gate} {source} {bulk} {model} l={first['l']:.6g} w={total['w']:.6g} nf={len(fingers)} "
             f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
 
 
@@ -77,10 +97,12 @@ def main(argv=None):
                                      description="Join Magic's per-finger transistors into multi-finger devices, keeping every parasitic.")
     parser.add_argument("extracted", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--schematic", type=Path, help="take each joined device's name from this schematic where its nets match one")
     args = parser.parse_args(argv)
     try:
         text = args.extracted.read_text()
-        merged = merge(text, str(args.extracted))
+        names = schematic_names(args.schematic.read_text()) if args.schematic else None
+        merged = merge(text, str(args.extracted), names)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

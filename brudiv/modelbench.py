@@ -67,7 +67,7 @@ def held_run(point, code, free_running, swing, amplitude=benches.INPUT_AMPLITUDE
         # i(vhold) is the current that the divider pushes into tp, so it draws the negative
         parts.append(_quadrature(time, -current, free_running, thetas[index - 1] if index else 0.0))
         (point.folder / record).unlink()
-    injector = min(measured(text, "injector", index) for index in range(1, len(runs)))
+    injector = min(benches.injector_current(text, index) for index in range(1, len(runs)))
 
     # against the held swing, the current without injection is the same at every theta
     reference = complex(*parts[0])

@@ -5,8 +5,8 @@ XCC inj gi sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=36 mult=36 ; 0.8 pF, about 7
 XRF cm gi vss sky130_fd_pr__res_high_po W=0.35 L=1 ; about 2 kohm, so that gi settles within 10 ns of en at slow
 
 * pmos gate, ac coupled and biased from vbi
-XCP inj gp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=24 mult=24 ; 0.55 pF
-XRP vbi gp vss sky130_fd_pr__res_high_po W=0.35 L=1 ; about 2 kohm, r c near 1.2 ns
+XCP inj gp sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=16 mult=16 ; 0.37 pF, no more, because vbi must slew this plate within 10 ns of en at slow
+XRP vbi gp vss sky130_fd_pr__res_high_po W=0.35 L=1 ; about 2 kohm, r c near 1 ns
 
 * complementary injector, both devices drive cm from one current
 XMI cm gi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=72 nf=16 ad=11.88 as=13.185 pd=77.28 ps=86.86

@@ -12,7 +12,7 @@ SIZES = {
     "xsn": {"w": 40, "nf": 8},
     "xsp": {"w": 80, "nf": 16},
     "xcc": {"units": 36, "columns": 6},
-    "xcp": {"units": 24, "columns": 6},
+    "xcp": {"units": 16, "columns": 4},
     "xrf": {"w": 0.35, "l": 1},
     "xrp": {"w": 0.35, "l": 1},
 }

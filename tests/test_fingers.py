@@ -65,3 +65,17 @@ def test_command_writes_the_joined_netlist(tmp_path):
     assert fingers.main([str(CASES / "fingers_extracted.spice"), str(output)]) == 0
     assert len(devices(output.read_text())) == 2
     assert fingers.main([str(tmp_path / "missing.spice"), str(output)]) == 2
+
+
+def test_joined_device_takes_the_schematic_name_that_its_nets_give():
+    schematic = "\n".join([
+        "XMA b g a vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=1 as=1 pd=1 ps=1 ; a comment",
+        "XMB a g c vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=1 as=1 pd=1 ps=1",
+        "XMC a g c vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=1 as=1 pd=1 ps=1",
+    ])
+    names = fingers.schematic_names(schematic)
+    text = fingers.merge((CASES / "fingers_extracted.spice").read_text(), names=names)
+
+    # a pair of schematic devices on the same nets gives no name, so XF stays
+    assert set(names.values()) == {"XMA"}
+    assert any(line.startswith("XMA a g b vss") for line in text.splitlines())
