@@ -65,7 +65,7 @@ model-sweeps: all extract
 blocks: all extract
 	$(SIGNOFF) sim signoff/brudiv.toml blocks --corner tt
 
-# datasheet curves, drawn from the records of the last signoff run, and the two layouts
+# datasheet curves, drawn from the records of the last signoff run, and the layouts
 SPEC_RUN := build/signoff/brudiv/spec
 plots:
 	$(PYTHON) -m brudiv.trimsweep $(SPEC_RUN)/trim/tt/trim_tank.txt $(SPEC_RUN)/trim/slow/trim_tank.txt \
@@ -73,6 +73,7 @@ plots:
 	cp $(SPEC_RUN)/divider/tt/lissajous.png doc/divider_lissajous.png
 	$(PYTHON_EXE) layout/snapshot.py build/gds/brudiv_core.gds doc/brudiv_core.png
 	$(PYTHON_EXE) layout/snapshot.py build/gds/brudiv_trim.gds doc/brudiv_trim.png
+	$(PYTHON_EXE) layout/snapshot.py build/gds/brudiv_inj.gds doc/brudiv_inj.png
 
 clean:
 	rm -rf build

@@ -18,15 +18,15 @@ COLUMNS = ["Row", "Measures", "Limit", "Worst", "Where", "Count", "Source", "Sta
 
 # what each bench simulates, by the bench part of a row's figure
 SOURCES = {
-    "divider": "transistors, extracted core and trim",
-    "window": "transistors, extracted core and trim",
-    "lockrange": "transistors, extracted core and trim",
-    "trim": "transistors, extracted core and trim",
-    "startup": "transistors, extracted core and trim",
-    "bias": "transistors, schematic",
-    "bias_startup": "transistors, schematic",
+    "divider": "transistors, extracted core, trim and injector",
+    "window": "transistors, extracted core, trim and injector",
+    "lockrange": "transistors, extracted core, trim and injector",
+    "trim": "transistors, extracted core, trim and injector",
+    "startup": "transistors, extracted core, trim and injector",
+    "bias": "transistors, schematic bias, extracted injector",
+    "bias_startup": "transistors, schematic bias, extracted injector",
     "model": "model against extracted transistors",
-    "adler": "model from block runs of the extracted core and trim",
+    "adler": "model from block runs of the extracted core, trim and injector",
     "rtl": "RTL in Icarus",
     "flow": "routed netlist",
 }
@@ -38,6 +38,7 @@ FIGURES = [
     ("divider", "command.log", "code", "trim code chosen by the production procedure"),
     ("divider", "command.log", "power_mw", "supply power locked at 4.800 GHz (mW)"),
     ("divider", "command.log", "injector_ma", "injector current while locked (mA)"),
+    ("lockrange", "command.log", "free_shift_pct", "free-running shift with the input present at injection off (%)"),
     ("divider", "command.log", "swing_mvpp", "buffer output (mVpp differential)"),
     ("divider", "command.log", "tank_dc_v", "tank DC (V)"),
     ("divider", "command.log", "tank_min_v", "tank trough (V)"),
@@ -273,7 +274,7 @@ def read_figures(spec):
 def figures_restructured(found):
     rows = [[_escape(label, "*`|_"), *(found[bench, name, corner] for corner in CORNERS)] for bench, _, name, label in FIGURES]
     lines = ["", "Figures at each corner", "----------------------", "",
-             "Printed by the benches of the same run at each corner, with the extracted core and trim.", "",
+             "Printed by the benches of the same run at each corner, with the extracted core, trim and injector.", "",
              *list_table(["Figure", *CORNERS], rows)]
     return "\n".join(lines) + "\n"
 

@@ -526,11 +526,87 @@ Sign-off over its CPU budget
 
 The fresh-clone sign-off of commit 9a0ea2d on two cores took 155.3
 CPU-minutes and 86.5 minutes of wall time, against the 120 CPU-minutes of the
-budget and the 71.9 CPU-minutes of the second revision's run. Part of it is the
-machine: the second revision's trim bench at tt took 297 s on it, idle, where
-its earlier record came to about 212 s. The rest is the new injector. The same
-bench took 430 s with the second revision's core and trim and the new injector
-and bias, and 370 s with everything new. Neither the injector's self-bias loop
-nor the constant-gm cell has been profiled for the time step it forces, so the
-cause within them is not known yet, and the budget stays open in
-``signoff/pending``.
+budget and the 71.9 CPU-minutes of the second revision's run. The injector's
+self-bias loop and the constant-gm cell were suspected of forcing the time
+step. They do not. A 100 ns run of the trim bench at tt took 21826 time points
+with the third revision's injector and bias and 21826 with the second
+revision's, none of them rejected, 2.84 Newton iterations a point in both, and
+40.6 s against 37.7 s of CPU (the new bias has ten more transistors). Every
+run is held at the 5 ps maximum step that the decks set, so the step, not the
+circuit, sets the count of time points, and the rise from 297 to 430 s seen
+before was mostly the machine's load. The levers taken, in order:
+
+- Lock runs, the procedure and the start-up run at 10 ps. The trapezoidal rule
+  then runs the tank 0.12 % slow (2.39879 against 2.39584 GHz at tt), which
+  the procedure at the same step trims out. The lock range at tt moved from
+  6.163 to 6.108 % (a tenth of its margin is 0.11 %) and the slowest start-up
+  of two samples at slow from 28.865 to 28.887 ns. The trim bench stays at
+  5 ps, because 10 ps moved its largest step at tt from 0.66808 to 0.66629 %,
+  more than a tenth of the 0.002 % margin that the step has at slow. Free runs
+  and held-tank runs, which read a frequency or a current on their own, also
+  stay at 5 ps.
+- Fewer runs in the lock-edge search (see "Adler fit misplaces the lock
+  edges").
+- The model bench sweeps only the five codes about the model's own code, 180 ns
+  in place of the trim bench's 1 µs, and reports a bound when 2.40 GHz lies
+  outside them.
+- Every drawn block's own configuration simulates its joined-finger
+  extraction.
+
+Adler fit misplaces the lock edges
+----------------------------------
+
+The lock-range search fits the half range and the path's phase to three locks
+within 0.4 % of the centre and starts each edge's search at the fit's edge. With
+the complementary injector at tt the fit put the edges at 4.6417 and
+4.9416 GHz, while the search found them at 4.6082 and 4.8985 GHz (10 ps runs).
+The range is not centred on twice the free-running frequency, which the fit
+assumes, so the search stepped 0.4 % at a time from a start 0.7 % and 0.9 % off,
+and took 12 edge runs and 15 lock runs in all. A run that slips beats at
+sqrt(D² − H²) at the output, so it tells how far beyond the edge it lies. The
+search now starts just beyond the fit's edge, doubles its step outwards until a
+run slips, probes just inside the edge that the beat gives (from the fit's
+half range, or with no half range from two slipping runs), and confirms the
+bracket with one run just outside it. With an Adler divider whose fitted half
+range is within ±25 % the search brackets each edge to 0.1 % within the seven
+runs that it is allowed (``tests/test_benches.py``).
+
+Injector gate slow to settle once held off
+------------------------------------------
+
+With injection off the complementary injector's NMOS gate is held at vss, where
+the third revision let it float near its threshold. At en it then had to charge
+from 0 V through the 4 kΩ self-bias resistor into 1.25 pF, and the bias row read
+13.2 ns at slow against its 10 ns. A 2 kΩ resistor and a 0.8 pF coupling
+capacitor brought it to 9.0 ns on the schematic, and the drawn injector with its
+wider off switches to 10.25 ns. The last part is vbi, which must slew the PMOS
+gate's coupling capacitor through its bias resistor from vdd. The PMOS coupling
+capacitor went from 24 to 16 units and vbi's reference from about 240 to 320 µA
+at tt (its diode scaled with it, so the injector's current stays), and the row
+reads 8.16 ns at slow and 8.58 ns at the slow, hot crossing (extracted
+injector).
+
+Injection off still pulled the tank
+-----------------------------------
+
+The first complementary injector held its gates off with 2 µm switches. Through
+the coupling capacitors (about 40 Ω at 4.8 GHz) behind the 100 Ω source, a
+switch of about 1 kΩ hardly lowers the gate swing, which reached cm through each
+device's gate-drain capacitance and through the NMOS gate's bias resistor. The
+free-running tank with the input present moved by 0.080 % at fast (code 28) and
+0.029 % at tt (code 15) against the input absent, a residual injection about
+4 % of the lock's. Switches of about 20 Ω (40 µm NMOS, 80 µm PMOS) hold the
+shift to 0.020 % and 0.010 % (schematic injector), for 1.8 % less model lock
+range at fast. A shunt of the input to vss while off did about as well
+(0.017 %) but loads the PLL's output during the trim.
+
+Injector probe lost in the extracted netlist
+--------------------------------------------
+
+The benches read the injector's current from its device, named as in the
+schematic. Magic's netlist numbers its devices instead, so once the injector
+was drawn ngspice read a device it could not find as 0 A, and the divider bench
+at tt printed an injector current of 0 with no error. The joined-finger netlist
+now takes each device's name from the schematic where its nets and model match
+exactly one schematic device, and a zero injector current with injection on
+stops the bench.

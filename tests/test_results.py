@@ -45,8 +45,8 @@ def test_reversed_case_is_reversed():
 def test_worst_of_min_and_max_rows(values):
     table = by_name(CASES / values)
 
-    assert table["range_worst"][2:] == ["at least 3.8 %", "3.817", "fast", "3", "transistors, extracted core and trim", "met"]
-    assert table["step"][2:] == ["at most 0.7 %", "0.819687", "slow", "3", "transistors, extracted core and trim", "missed"]
+    assert table["range_worst"][2:] == ["at least 3.8 %", "3.817", "fast", "3", "transistors, extracted core, trim and injector", "met"]
+    assert table["step"][2:] == ["at most 0.7 %", "0.819687", "slow", "3", "transistors, extracted core, trim and injector", "missed"]
     assert table["settle"][3:6] == ["34.130835", "slow sample 2", "3"]
     assert table["monotonic"][2:4] == ["at least 1", "1.0"]
 
