@@ -10,8 +10,8 @@ vinjb injb 0 0
 vinjon injon 0 {vdd}
 
 * injector reference: a copy of the bias cell's pmos diode, sunk by its tt current
-XMRD vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.7 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-iref vbi 0 325u
+XMRD vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.9 nf=1 ad=1.421 as=1.421 pd=10.38 ps=10.38
+iref vbi 0 320u
 
 * the core's cm node: the two 2*C2 arrays in parallel to the Colpitts sources
 vsense cm load 0

@@ -11,14 +11,15 @@ xen en_drive en vddb 0 pin_driver
 vinj_en inj_en_level 0 0
 rinj_en inj_en_level inj_en {r_pin}
 
-* binary count from code 0, one code a slot after the hold
+* binary count from code 0, one code a slot after the hold, each pin through a buffer-like
+* source resistance, because each pin holds one level for a slot and a kit buffer costs time
 vd0 d0_drive 0 pulse(0 {vdd} {t_code} {edge} {edge} {slot - edge} {2 * slot})
 vd1 d1_drive 0 pulse(0 {vdd} {t_code + slot} {edge} {edge} {2 * slot - edge} {4 * slot})
 vd2 d2_drive 0 pulse(0 {vdd} {t_code + 3 * slot} {edge} {edge} {4 * slot - edge} {8 * slot})
 vd3 d3_drive 0 pulse(0 {vdd} {t_code + 7 * slot} {edge} {edge} {8 * slot - edge} {16 * slot})
 vd4 d4_drive 0 pulse(0 {vdd} {t_code + 15 * slot} {edge} {edge} {16 * slot - edge} {32 * slot})
-xd0 d0_drive d0 vddb 0 pin_driver
-xd1 d1_drive d1 vddb 0 pin_driver
-xd2 d2_drive d2 vddb 0 pin_driver
-xd3 d3_drive d3 vddb 0 pin_driver
-xd4 d4_drive d4 vddb 0 pin_driver
+rd0 d0_drive d0 {r_pin}
+rd1 d1_drive d1 {r_pin}
+rd2 d2_drive d2 {r_pin}
+rd3 d3_drive d3 {r_pin}
+rd4 d4_drive d4 {r_pin}

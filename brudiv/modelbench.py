@@ -117,13 +117,14 @@ def procedure(point):
 
 # transistor code sweep
 
-SWEEP_HOLD = 60e-9
+SWEEP_HOLD = 90e-9
 SWEEP_SLOT = 30e-9
 SWEEP_REACH = 2
 
 
 def sweep_sources(codes):
-    """The pins of a code sweep: en, injection off, and each trim pin stepping through codes after a hold."""
+    """The pins of a code sweep as the trim bench drives them: en, injection off, and each trim pin
+    stepping through codes after a hold."""
     start = benches.T_EN + SWEEP_HOLD
     lines = [f"ven en_drive 0 pwl(0 0 {benches.T_EN:g} 0 {benches.T_EN + benches.EDGE:g} {{vdd}})",
              "xen en_drive en vddb 0 pin_driver",
@@ -135,7 +136,7 @@ def sweep_sources(codes):
         for index in range(1, len(codes)):
             edge = start + (index - 1) * SWEEP_SLOT
             points += [f"{edge:g} {{vdd * {levels[index - 1]}}}", f"{edge + benches.EDGE:g} {{vdd * {levels[index]}}}"]
-        lines += [f"vd{bit} d{bit}_drive 0 pwl({' '.join(points)})", f"xd{bit} d{bit}_drive d{bit} vddb 0 pin_driver"]
+        lines += [f"vd{bit} d{bit}_drive 0 pwl({' '.join(points)})", f"rd{bit} d{bit}_drive d{bit} {{r_pin}}"]
     return lines, start + (len(codes) - 1) * SWEEP_SLOT
 
 

@@ -25,14 +25,14 @@ XMP2 vbn nmir nst vdd sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16 ad=18.56 as=20.8
 XMRV vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 1/2.5 of a core tail
 XMPN vbn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails off with en low
 
-* injector reference, a pmos diode that the injector's load copies 9.5:1
+* injector reference, a pmos diode that the injector's load copies 11:1
 * About 320 uA at tt is sunk from vbi by a copy of the iref diode and a larger copy of the
 * constant-gm cell, through one switch on the source side, and vbi is held at vdd while the
 * injector is off. The current is that high because vbi must also slew the pmos injector's
 * coupling capacitor through its bias resistor within 10 ns of en.
 XMIV injon injb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIW injon injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRD vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.7 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98 ; 1/9.5 of the injector load, same length
+XMRD vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.9 nf=1 ad=1.421 as=1.421 pd=10.38 ps=10.38 ; 1/11 of the injector load, same length
 XMSK vbi iref nsk vss sky130_fd_pr__nfet_01v8 L=0.5 W=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16 ; 2.4x the iref diode
 XMSC vbi gm1 nsk vss sky130_fd_pr__nfet_01v8 L=0.5 W=17.6 nf=2 ad=2.552 as=5.104 pd=18.18 ps=36.36 ; 4.4x the cell's diode
 XMSS nsk injon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -16,6 +16,6 @@ XML cm gp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=54 nf=12 ad=8.91 as=10.215 pd
 * each switch is about 20 ohm against the 140 ohm of the source and coupling capacitor, which
 * holds the free tank within 0.02 % of its frequency without the input
 XSN gi injb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=8.05 as=6.6 pd=53.22 ps=42.64 ; strong, so that the input it meets through the coupling capacitor is held off
-XSP gp injon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=16 ad=14.65 as=13.2 pd=95.86 ps=85.28
+XSP gp injon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=8.05 as=6.6 pd=53.22 ps=42.64
 
 .ends brudiv_inj

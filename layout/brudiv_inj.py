@@ -10,7 +10,7 @@ SIZES = {
     "xmi": {"w": 72, "nf": 16},
     "xml": {"w": 54, "nf": 12},
     "xsn": {"w": 40, "nf": 8},
-    "xsp": {"w": 80, "nf": 16},
+    "xsp": {"w": 40, "nf": 8},
     "xcc": {"units": 36, "columns": 6},
     "xcp": {"units": 16, "columns": 4},
     "xrf": {"w": 0.35, "l": 1},
