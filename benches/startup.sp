@@ -15,20 +15,20 @@ brudiv start-up from enable, injection off
 .control
 save v(vdd) v(en) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
 * a 10 ps step moved t90 at slow by 0.02 ns against 5 ps
-tran 10p 100n 0 10p
+tran 10p 70n 0 10p
 
 let half = v(vdd)[0] / 2
 let envelope = abs(v(xdut.tp) - v(xdut.tn))
-meas tran peak_final max envelope from=92n to=100n
-meas tran peak_before max envelope from=84n to=92n
+meas tran peak_final max envelope from=62n to=70n
+meas tran peak_before max envelope from=54n to=62n
 let reach = 0.9 * peak_final
 meas tran t_enable when v(en)=$&half rise=1
 meas tran t_reach when envelope=$&reach rise=1
 
 * the buffer's free-running output into the next divider
 let out = v(outp) - v(outn)
-meas tran out_high max out from=92n to=100n
-meas tran out_low min out from=92n to=100n
+meas tran out_high max out from=62n to=70n
+meas tran out_low min out from=62n to=70n
 
 let t90_ns = 1e9 * (t_reach - t_enable)
 let swing_mvpp = 1e3 * (out_high - out_low)
@@ -41,7 +41,7 @@ print final_drift_pct
 
 * a final amplitude that still moves would understate t90, so the run is voided instead
 if abs(final_drift_pct) > 1
-  echo error: the tank amplitude still moves by $&final_drift_pct % over the last 8 ns and needs a longer run for its final value
+  echo error: the tank amplitude still moves by $&final_drift_pct % over its last 8 ns and needs a longer run for its final value
 end
 .endc
 

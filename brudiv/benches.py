@@ -48,7 +48,7 @@ STARTUP_FLOOR = 0.025
 
 DIVIDER_INPUTS = (4.788e9, 4.800e9, 4.812e9)
 WINDOW_INPUTS = (4.76e9, 4.84e9)
-FIT_STEP = 0.004
+FIT_STEP = 0.01
 EDGE_RUNS = 7
 EDGE_RESOLUTION = 0.001
 EDGE_MARGIN = 0.002
@@ -548,20 +548,23 @@ class Range:
 
 
 def adler_fit(offsets, phases_deg):
-    """Half range h and path phase theta0 from sin(phase - theta0) = offset / h, by linear least squares.
+    """Half range h, path phase theta0 and centre offset d0 from sin(phase - theta0) = (offset - d0) / h.
 
-    offsets are f_in/2 - f_free in Hz, phases the locked output phase against half the input.
+    offsets are f_in/2 - f_free in Hz, phases the locked output phase against half the input. Two
+    points take the centre at the free-running frequency (d0 = 0); three or more also fit d0,
+    because the mean injected current moves the lock range's centre away from it.
     """
     offsets = np.asarray(offsets, dtype=float)
     phases = np.radians(_unwrapped(phases_deg))
     if len(offsets) < 2 or len(offsets) != len(phases):
         raise BenchError("the Adler fit needs two or more locked points")
-    system = np.column_stack((np.sin(phases), np.cos(phases)))
-    (a, b), *_ = np.linalg.lstsq(system, offsets, rcond=None)
+    columns = [np.sin(phases), np.cos(phases)] + ([np.ones_like(phases)] if len(offsets) > 2 else [])
+    solved, *_ = np.linalg.lstsq(np.column_stack(columns), offsets, rcond=None)
+    a, b = solved[:2]
     half = math.hypot(a, b)
     if not half > 0:
         raise BenchError("the Adler fit gives no half range")
-    return half, math.degrees(math.atan2(-b, a))
+    return half, math.degrees(math.atan2(-b, a)), float(solved[2]) if len(solved) > 2 else 0.0
 
 
 def _unwrapped(phases_deg):
@@ -570,18 +573,8 @@ def _unwrapped(phases_deg):
     return phases[0] + (phases - phases[0] + 90) % 180 - 90
 
 
-def beat_edge(f_in, f_out, half, direction):
-    """The input frequency of the lock edge beyond which an unlocked run at f_in beats at f_out.
-
-    Adler's beat sqrt(D^2 - H^2), with H the fit's half range at the output, puts the run
-    sqrt(H^2 + b^2) - H beyond the edge at the output, twice that at the input.
-    """
-    beat = abs(f_out - f_in / 2)
-    return f_in - direction * 2 * (math.hypot(half, beat) - half)
-
-
 def beats_edge(first, second, direction):
-    """The lock edge from the beats of two unlocked runs, (f_in, f_out) each, with no fitted half range.
+    """The lock edge from the beats of two unlocked runs, (f_in, f_out) each.
 
     Each gives (f_in/2 - c)^2 - b^2 = H^2, so their difference is linear in the lock centre c.
     """
@@ -600,33 +593,37 @@ def beats_edge(first, second, direction):
 class Edge:
     direction: int
     inner: float
-    half: float = math.nan
     outer: float = None
     probes: int = 0
     estimate: float = None
     guessed: bool = False
     confirm: bool = False
+    slips: int = 0
     beats: list = dataclasses.field(default_factory=list)
 
     def bracketed(self, centre):
         return self.outer is not None and abs(self.outer - self.inner) <= EDGE_RESOLUTION * centre * 1.0001
 
     def probes_for(self, predicted, centre):
-        """Just beyond the predicted edge first, then steps out, each twice the last, until a run
-        slips, then the edge that its beat gives, then halving; every probe lies inside the bracket
-        by half the resolution."""
+        """A run each side of the predicted edge first, then steps out, or in, each twice the last,
+        until the edge is bracketed, then the edge that the beats of two slipping runs give, then
+        halving; every later probe lies inside the bracket by half the resolution."""
         resolution = EDGE_RESOLUTION * centre
         if self.probes == 0:
-            return [predicted + self.direction * EDGE_MARGIN * centre]
+            return [predicted + self.direction * resolution]
         if self.outer is None:
-            # a run that slips gives its distance to the edge, so overshooting costs little
             return [self.inner + self.direction * 2 ** self.probes * EDGE_MARGIN * centre]
         width = abs(self.outer - self.inner)
-        if self.confirm or width <= 2 * resolution:
+        if self.probes == 1:
+            probe = predicted - self.direction * resolution
+        elif self.confirm or width <= 2 * resolution:
             probe = self.inner + self.direction * resolution
         elif self.estimate is not None:
             probe = self.estimate - self.direction * resolution / 2
             self.guessed = True
+        elif self.slips == self.probes:
+            # every run so far slipped, so the edge lies well inside: step in, each step twice the last
+            probe = self.outer - self.direction * 2 ** self.slips * resolution
         else:
             probe = (self.inner + self.outer) / 2
         self.estimate, self.confirm = None, False
@@ -642,19 +639,19 @@ class Edge:
             print(f"a probe at {run.f_in / 1e9:.4f} GHz fell inside the locked {self.inner / 1e9:.4f} GHz and is not used")
         elif run.locked:
             self.inner = run.f_in
-            # a lock just inside the beat's edge is most likely bracketed by one run just outside it
+            # a lock just inside the beats' edge is most likely bracketed by one run just outside it
             self.confirm = guessed
         elif self.outer is None or (self.outer - run.f_in) * self.direction > 0:
             self.outer = run.f_in
+            self.slips += 1
             measured = getattr(run.lock, "f_out_measured", None)
             if measured is None:
                 return
             self.beats.append((run.f_in, measured))
-            # two beats need no half range, and one that falls outside the bracket is not used
+            # one that falls outside the bracket is not used
             found = beats_edge(*self.beats[-2:], self.direction) if len(self.beats) > 1 else None
-            if found is None or not (found - self.inner) * self.direction > 0 > (found - self.outer) * self.direction:
-                found = beat_edge(run.f_in, measured, self.half, self.direction) if math.isfinite(self.half) else None
-            self.estimate = found
+            if found is not None and (found - self.inner) * self.direction > 0 > (found - self.outer) * self.direction:
+                self.estimate = found
 
 
 def lock_range(point, code, name, temp=None, vdd=None):
@@ -669,12 +666,13 @@ def lock_range(point, code, name, temp=None, vdd=None):
     if len(locked) < 2:
         print(f"{name}: no Adler fit, the lock range is taken as empty")
         return Range(centre, centre, injector, shift, swing)
-    half, theta = adler_fit([run.f_in / 2 - free for run in locked], [run.lock.phase_deg for run in locked])
-    predicted = [centre - 2 * half, centre + 2 * half]
+    half, theta, offset = adler_fit([run.f_in / 2 - free for run in locked], [run.lock.phase_deg for run in locked])
+    predicted = [centre + 2 * (offset - half), centre + 2 * (offset + half)]
     print(f"{name}: Adler fit half range {100 * 2 * half / centre:.3f} %, path phase {theta:.2f} deg, "
+          f"centre offset {100 * 2 * offset / centre:.3f} %, "
           f"edges predicted at {predicted[0] / 1e9:.4f} and {predicted[1] / 1e9:.4f} GHz")
 
-    edges = [Edge(-1, min(run.f_in for run in locked), half), Edge(+1, max(run.f_in for run in locked), half)]
+    edges = [Edge(-1, min(run.f_in for run in locked)), Edge(+1, max(run.f_in for run in locked))]
     for step in range(EDGE_RUNS):
         active = [edge for edge in edges if not edge.bracketed(centre) and edge.probes < EDGE_RUNS]
         if not active:

@@ -152,9 +152,9 @@ Results
 -------
 
 The tables below are generated from the sign-off run named in them. Every
-transistor row simulates the extracted core and trim bank (Magic's capacitance
-extraction with each transistor's fingers joined, ``make extract``) with the
-bias, injector, buffer and inductor as hand-written subcircuits. The model rows
+transistor row simulates the extracted core, trim bank and injector (Magic's
+capacitance extraction with each transistor's fingers joined, ``make
+extract``) with the bias, buffer and inductor as hand-written subcircuits. The model rows
 compare the Adler model below with transistor runs of the same bench. The
 corners are tt (27 C, 1.8 V), slow (ss, high resistance and capacitance, -40 C,
 1.62 V) and fast (ff, low resistance and capacitance, 125 C, 1.98 V). At the
@@ -247,19 +247,23 @@ Blocks
    * - brudiv_ind
      - lumped 5 nH with 7.5 ohm series loss (Q 10 at 2.4 GHz), outside the
        drawn core
-   * - brudiv_inj
-     - nfet_01v8 common-source stage of about 6 mA at tt on a 100 µm PMOS
-       current-source load, its gate AC-coupled through 1.8 pF and biased from
-       its own drain through about 4 kilohm
+   * - brudiv_inj (drawn)
+     - complementary common-source stage into cm: a 72 µm nfet_01v8 and a
+       54 µm pfet_01v8 share one current of about 3.5 mA at tt, each gate
+       AC-coupled from inj through its own MIM array (0.8 pF and 0.37 pF),
+       the NMOS gate biased from its own drain through 2 kilohm and the PMOS
+       gate from vbi through 2 kilohm; with injection off a 40 µm NMOS holds
+       the NMOS gate at vss and a 40 µm PMOS holds the PMOS gate at vdd
    * - brudiv_bias
      - reference diode on iref, a PMOS mirror to a 200 µA tail diode (vbn),
-       the injector's PMOS reference diode (vbi) sunk by a copy of the iref
-       diode and a copy of a constant-gm cell with its start-up device, the
+       the injector's PMOS reference diode (vbi), 1/11 of the injector's PMOS,
+       sunk by about 320 µA at tt from a copy of the iref diode and a copy of
+       a constant-gm cell with its start-up device, the
        enable switches between vdd and the mirror sources, and the Colpitts
        gate bias vg with 2.1 pF of MIM, which stays biased while en is low
    * - brudiv_buf
-     - CML pair AC-coupled from the tank and biased from vg, 1.0 mA tail and
-       high-poly loads
+     - CML pair AC-coupled from the tank and biased from vg, 0.5 mA tail and
+       700 ohm high-poly loads
    * - brudiv_ctrl
      - 7-bit shift register, a bit counter that stops at 8, and the output
        register, in SystemVerilog
@@ -267,12 +271,55 @@ Blocks
 Every tank capacitor is an array of one 3.12 µm by 3.12 µm cap_mim_m3_1 unit
 cell, so the kit's edge term cancels in the trim ratio.
 
-The injector's current follows the constant-gm cell, so it is 5.9 mA at tt,
-about 4.0 mA at slow and -40 C and 8.7 mA at fast and 125 C (divider bench of
-the run named in the results, extracted core and trim). That holds the
-injector's transconductance as the mobility falls when hot, and is why the
-supply current moves so far between the corners (9.8 mW at slow, 22.6 mW at
-fast). Only the power at tt is a row of the specification.
+Power
+-----
+
+The injector is complementary, so the 4.8 GHz current into cm is
+(gm_n + gm_p) times the gate swing from one supply current. Its current
+follows the constant-gm share of its reference, which holds the injector's
+transconductance as the mobility falls when hot. The currents below come from
+the divider locked at 4.800 GHz with the code of the procedure (the divider
+bench's decks of the 8-core sign-off run of commit 15006b9, extracted core,
+trim and injector, rerun with each block's current probed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt (mA)
+     - slow (mA)
+     - fast (mA)
+   * - brudiv_inj
+     - 3.51
+     - 2.38
+     - 5.23
+   * - brudiv_core (two tails)
+     - 0.67
+     - 0.60
+     - 0.73
+   * - brudiv_buf
+     - 0.48
+     - 0.43
+     - 0.52
+   * - brudiv_bias with iref
+     - 0.86
+     - 0.68
+     - 1.14
+   * - whole divider
+     - 5.51 (9.93 mW)
+     - 4.10 (6.64 mW)
+     - 7.61 (15.08 mW)
+
+Only the power at tt is a row of the specification. At 400 mVpp from the
+100 ohm source the inj node swings 76 % of the source's open-circuit swing at
+tt, the NMOS gate 67 % and the PMOS gate 60 % (77, 68 and 63 % at slow, 76, 65
+and 58 % at fast).
+
+With inj_en low both injector gates are held off, so the input reaches cm only
+through off-state capacitance and the trim reads the free tank. The
+``injection_off_shift`` row holds the free-running frequency with the input
+present within 0.05 % (a tenth of a trim step) of its value with the input
+absent.
 
 Layout
 ------
@@ -290,6 +337,14 @@ Layout
    2478 µm²): the 31 tiles in one row, bit 4 at the left, the tp units above
    the switch band and the tn units below it, and the five code inverters at
    the left end.
+
+.. figure:: brudiv_inj.png
+
+   brudiv_inj as drawn by ``layout/brudiv_inj.py`` (1489 µm²): the NMOS half
+   below the axis and the PMOS half above it, each with its coupling MIM
+   array at the left, the injector's fingers and its off switch at the right,
+   inj on the left edge and cm on the right edge beside both devices' drains,
+   where the route to the core's cm is short.
 
 Known limits
 ------------

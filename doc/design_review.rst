@@ -420,8 +420,9 @@ present and absent, and the trim bench at slow over four mismatch samples.
        free-running frequency with the input present must stay within 0.05 %
        (a tenth of a step) of its value with the input absent, and the
        amplitude must settle as it does without the input.
-     - the ``lockrange`` bench's free-running shift with the input present
-       and absent at inj_en low (``free_shift_pct``); ``make model-sweeps``
+     - the ``injection_off_shift`` row (the ``lockrange`` bench's
+       free-running shift with the input present and absent at inj_en low,
+       at every corner and at slow also hot); ``make model-sweeps``
 
 Review of the fourth revision
 -----------------------------

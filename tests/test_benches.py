@@ -68,10 +68,27 @@ def adler_points(half, theta, offsets):
 def test_adler_fit_recovers_half_range_and_path_phase(half, theta):
     offsets = [-10e6, 0.0, 10e6]
 
-    found_half, found_theta = benches.adler_fit(offsets, adler_points(half, theta, offsets))
+    found_half, found_theta, found_offset = benches.adler_fit(offsets, adler_points(half, theta, offsets))
 
     assert found_half == pytest.approx(half, rel=1e-6)
     assert found_theta == pytest.approx(theta, abs=1e-6)
+    assert found_offset == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("offset", [-20e6, 15e6])
+def test_adler_fit_finds_a_centre_away_from_the_free_running_frequency(offset):
+    offsets = [-30e6, 0.0, 30e6]
+    phases = adler_points(70e6, 20.0, [value - offset for value in offsets])
+
+    half, theta, found = benches.adler_fit(offsets, phases)
+
+    assert (half, theta, found) == pytest.approx((70e6, 20.0, offset), rel=1e-6)
+
+
+def test_adler_fit_of_two_points_takes_the_free_running_centre():
+    offsets = [-10e6, 10e6]
+
+    assert benches.adler_fit(offsets, adler_points(50e6, 5.0, offsets))[2] == 0.0
 
 
 def test_adler_fit_takes_phases_modulo_180():
@@ -144,10 +161,11 @@ class Slipping:
         return probe
 
 
-def slip_search(direction, fit_half_ghz):
+def slip_search(direction, error_ghz):
+    """Drive one Edge against a slipping divider, its edge predicted error_ghz beyond the true one."""
     divider = Slipping(4.78, 0.072)
-    predicted = 4.80 + direction * 2 * fit_half_ghz
-    edge = benches.Edge(direction, 4.80, fit_half_ghz)
+    predicted = 4.78 + direction * (0.144 + error_ghz)
+    edge = benches.Edge(direction, 4.78 + direction * 0.048)
     while not edge.bracketed(4.8) and edge.probes < benches.EDGE_RUNS:
         for probe in edge.probes_for(predicted, 4.8):
             edge.take(divider.run(probe))
@@ -155,9 +173,9 @@ def slip_search(direction, fit_half_ghz):
 
 
 @pytest.mark.parametrize("direction", [+1, -1])
-@pytest.mark.parametrize("fit_half_ghz", [0.054, 0.06, 0.072, 0.08, 0.09])
-def test_edge_search_follows_the_beat_of_a_slipping_run(direction, fit_half_ghz):
-    edge = slip_search(direction, fit_half_ghz)
+@pytest.mark.parametrize("error_ghz", [-0.06, -0.02, 0.0005, 0.01, 0.03, 0.07])
+def test_edge_search_follows_the_beat_of_a_slipping_run(direction, error_ghz):
+    edge = slip_search(direction, error_ghz)
     edge_ghz = 4.78 + direction * 2 * 0.072
 
     assert edge.bracketed(4.8)
@@ -166,8 +184,8 @@ def test_edge_search_follows_the_beat_of_a_slipping_run(direction, fit_half_ghz)
 
 
 @pytest.mark.parametrize("direction", [+1, -1])
-def test_edge_search_with_a_true_half_range_takes_four_runs(direction):
-    assert slip_search(direction, 0.072).probes <= 4
+def test_edge_search_with_a_close_prediction_takes_three_runs(direction):
+    assert slip_search(direction, 0.002).probes <= 3
 
 
 def test_two_beats_give_the_edge_without_a_half_range():
@@ -176,15 +194,6 @@ def test_two_beats_give_the_edge_without_a_half_range():
     for direction in (+1, -1):
         runs = [(f_in, divider.run(f_in).lock.f_out_measured) for f_in in (4.78 + direction * 0.2, 4.78 + direction * 0.16)]
         assert benches.beats_edge(*runs, direction) == pytest.approx(4.78 + direction * 0.144, abs=1e-9)
-
-
-def test_beat_gives_the_edge_of_an_adler_divider():
-    divider = Slipping(4.78, 0.072)
-
-    for direction in (+1, -1):
-        f_in = 4.78 + direction * 0.2
-        estimate = benches.beat_edge(f_in, divider.run(f_in).lock.f_out_measured, 0.072, direction)
-        assert estimate == pytest.approx(4.78 + direction * 0.144, abs=1e-9)
 
 
 def test_probe_inside_the_locked_edge_is_not_taken():
