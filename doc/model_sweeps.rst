@@ -5,7 +5,7 @@ The Adler model's lock range and window margin over input amplitude, temperature
 and the crossed corners, with its parameters from block runs of the extracted core
 and trim at each point and the code of the production procedure at 27 C and 1.8 V.
 This file is written by ``python3 -m brudiv.modelsweep`` (``make model-sweeps``),
-run on 2026-12-20 at commit 9a0ea2d. The figures are the model's, not
+run on 2026-12-21 at commit 4a0dc4a. The figures are the model's, not
 transistor lock ranges.
 
 Lock range against input amplitude (%)
@@ -24,32 +24,32 @@ Lock range against input amplitude (%)
      - 700 mVpp
      - 800 mVpp
    * - tt
-     - 2.13
-     - 3.94
-     - 5.34
-     - 6.44
-     - 7.31
-     - 7.99
-     - 8.49
-     - 8.86
+     - 1.81
+     - 3.42
+     - 4.75
+     - 5.80
+     - 6.67
+     - 7.39
+     - 7.98
+     - 8.48
    * - slow
-     - 2.34
-     - 4.25
-     - 5.63
-     - 6.61
-     - 7.28
-     - 7.73
+     - 1.86
+     - 3.48
+     - 4.77
+     - 5.74
+     - 6.50
+     - 7.10
+     - 7.61
      - 8.05
-     - 8.28
    * - fast
-     - 1.62
-     - 3.08
-     - 4.28
-     - 5.24
-     - 6.05
-     - 6.75
-     - 7.32
-     - 7.78
+     - 1.44
+     - 2.76
+     - 3.88
+     - 4.80
+     - 5.57
+     - 6.22
+     - 6.79
+     - 7.26
 
 Lock range against temperature at 400 mVpp (%)
 ----------------------------------------------
@@ -64,23 +64,23 @@ Lock range against temperature at 400 mVpp (%)
      - 85 C
      - 125 C
    * - tt
-     - 7.54
-     - 6.68
-     - 6.44
-     - 5.86
-     - 5.57
+     - 6.45
+     - 6.08
+     - 5.80
+     - 5.27
+     - 4.85
    * - slow
-     - 6.61
-     - 6.13
-     - 5.88
-     - 5.64
-     - 5.13
+     - 5.74
+     - 5.43
+     - 5.23
+     - 4.75
+     - 4.41
    * - fast
-     - 8.36
-     - 7.61
-     - 7.18
-     - 5.67
-     - 5.24
+     - 7.28
+     - 6.79
+     - 6.22
+     - 5.30
+     - 4.80
 
 Window margin, the nearer of the two edges (% of the edge)
 ----------------------------------------------------------
@@ -94,37 +94,37 @@ Window margin, the nearer of the two edges (% of the edge)
      - 125 C, 1.62 V
      - 125 C, 1.98 V
    * - tt
-     - 2.13
-     - 2.91
-     - 0.79
-     - 1.44
+     - 1.84
+     - 2.48
+     - 0.62
+     - 1.07
    * - slow
-     - 2.25
-     - 2.36
-     - 1.22
-     - 1.72
+     - 2.03
+     - 1.96
+     - 0.91
+     - 1.44
    * - fast
-     - failed
-     - failed
-     - failed
-     - failed
+     - 2.29
+     - 2.72
+     - 0.59
+     - 1.07
    * - slow_hot
      -
      -
-     - 1.22
+     - 0.91
      -
    * - fast_hot_low_supply
-     - failed
-     - failed
-     - failed
-     - failed
+     -
+     -
+     - 0.59
+     -
    * - fast_cold_high_supply
      -
-     - 3.35
+     - 2.72
      -
      -
    * - slow_low_passives
-     - 1.87
+     - 1.53
      -
      -
      -
@@ -132,13 +132,5 @@ Window margin, the nearer of the two edges (% of the edge)
      -
      -
      -
-     - 1.27
-
-Failed runs
------------
-
-A run that fails gives no figure for any point of its table row.
-
-- margin at fast: margin fast: the command of bench margin exited with 1: margin: free running: the tank had not reached 90 % of its amplitude by 190.0 ns; see build/model_sweeps/margin_fast/spec/margin/fast/command.log
-- margin at fast_hot_low_supply: margin fast_hot_low_supply: the command of bench margin exited with 1: margin: free running: the tank had not reached 90 % of its amplitude by 190.0 ns; see build/model_sweeps/margin_fast_hot_low_supply/spec/margin/fast_hot_low_supply/command.log
+     - 1.22
 
