@@ -3,7 +3,7 @@ Crossed corners
 
 Each block's shortest bench was run once at the crossings of process, supply,
 temperature and passives that the specification's ranges allow, beyond the three
-sign-off corners, by ``make crossings`` on 2026-12-21 at commit 1476872.
+sign-off corners, by ``make crossings`` on 2026-12-21 at commit e986095.
 The drawn core and trim bank are simulated as extracted, the other blocks as schematics.
 This file is written by ``python3 -m brudiv.crossings``.
 
@@ -18,23 +18,23 @@ startup (brudiv_core, brudiv_trim, brudiv_buf)
      - amplitude_mv
      - swing_mvpp
    * - slow_hot
-     - failed: startup slow_hot: ngspice: error: the tank amplitude still moves by 4.93883 % over the last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/slow_hot/run.log
+     - failed: startup slow_hot: ngspice: error: the tank amplitude still moves by 55.0463 % over its last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/slow_hot/run.log
      -
      -
    * - fast_hot_low_supply
-     - 40.811
-     - 474.07
-     - 806.85
+     - 39.858
+     - 472.57
+     - 639.06
    * - fast_cold_high_supply
-     - 19.21
-     - 690.8
-     - 927.83
+     - 18.629
+     - 691.91
+     - 706.15
    * - slow_low_passives
-     - 20.421
-     - 593.04
-     - 831.2
+     - 19.669
+     - 593.79
+     - 639.63
    * - fast_high_passives
-     - failed: startup fast_high_passives: ngspice: error: the tank amplitude still moves by 18.0536 % over the last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/fast_high_passives/run.log
+     - failed: startup fast_high_passives: ngspice: error: the tank amplitude still moves by 49.7949 % over its last 8 ns and needs a longer run for its final value; see build/signoff/brudiv-crossings.sim.startup/spec/startup/fast_high_passives/run.log
      -
      -
 
@@ -92,25 +92,25 @@ bias (brudiv_bias, brudiv_inj)
      - injector_ma
      - vbn_v
    * - slow_hot
-     - failed: bias slow_hot: t_enable=5.2222e-09, vbn_final=0.75042, vbi_final=0.37649, gi_final=0.87569, injector_a=0.0030293, t_vbn=1.0725e-08, t_vbi=1.5181e-08, t_gi=1.7771e-08, vbn_settle_ns=5.5028, injector_settle_ns=12.549, bias_settle_ns=12.549, injector_ma=3.0293, vbn_v=0.75042, vbi_v=0.37649
-     -
-     -
+     - 8.4896
+     - 3.1118
+     - 0.74987
    * - fast_hot_low_supply
-     - 6.6487
-     - 3.9971
-     - 0.71567
+     - 5.6195
+     - 3.842
+     - 0.71559
    * - fast_cold_high_supply
-     - 7.1707
-     - 4.0667
-     - 0.7723
+     - 4.3584
+     - 4.0278
+     - 0.77221
    * - slow_low_passives
-     - 8.5767
-     - 2.8527
-     - 0.80053
+     - 5.6566
+     - 2.7907
+     - 0.8004
    * - fast_high_passives
-     - 7.8038
-     - 4.0117
-     - 0.72174
+     - 4.7806
+     - 3.9626
+     - 0.72162
 
 bias_startup (brudiv_bias)
 --------------------------
@@ -121,7 +121,7 @@ bias_startup (brudiv_bias)
    * - Crossing
      - cell_start_ua
    * - slow_hot
-     - 69.121
+     - 69.125
    * - fast_hot_low_supply
      - 99.784
    * - fast_cold_high_supply
@@ -129,7 +129,7 @@ bias_startup (brudiv_bias)
    * - slow_low_passives
      - 66.52
    * - fast_high_passives
-     - 70.418
+     - 70.42
 
 blocks (brudiv_inj, brudiv_bias)
 --------------------------------
@@ -141,20 +141,20 @@ blocks (brudiv_inj, brudiv_bias)
      - zvg_ohm
      - ieff_ma
    * - slow_hot
-     - 12.165
-     - 0.17835
+     - 12.166
+     - 0.16737
    * - fast_hot_low_supply
-     - 16.657
-     - 0.2105
+     - 16.659
+     - 0.19324
    * - fast_cold_high_supply
-     - 16.653
-     - 0.1965
+     - 16.656
+     - 0.18708
    * - slow_low_passives
-     - 16.608
-     - 0.16697
+     - 16.612
+     - 0.15773
    * - fast_high_passives
-     - 12.182
-     - 0.23315
+     - 12.183
+     - 0.21813
 
 trimmed_startup (brudiv_core, brudiv_trim, brudiv_buf)
 ------------------------------------------------------
@@ -174,18 +174,18 @@ against the 8 ns before (final_drift_pct) is shown as not settled, with what it 
      - amplitude_mv
      - final_drift_pct
    * - tt_hot_low_supply
-     - 47.16
+     - 46.56
      - 15
-     - 390.03
-     - 0.01
+     - 389.48
+     - 0.139
    * - slow_hot
-     - 39.31
+     - 38.5
      - 4
-     - 471.18
-     - 0.014
+     - 471.45
+     - 0.018
    * - fast_hot_low_supply
-     - 68.62
+     - 69.09
      - 28
-     - 305.52
-     - 0.002
+     - 303.69
+     - 0.004
 

@@ -159,17 +159,18 @@ compare the Adler model below with transistor runs of the same bench. The
 corners are tt (27 C, 1.8 V), slow (ss, high resistance and capacitance, -40 C,
 1.62 V) and fast (ff, low resistance and capacitance, 125 C, 1.98 V). At the
 slow corner the lock range is searched at -40 C and again at 125 C and 1.62 V,
-and the smaller is reported. The largest trim step is 0.668 % at tt, 0.698 % at
-slow and 0.580 % at fast, each at the step from code 0 to code 1, and the range
-each way is 8.82, 9.15 and 8.05 %, so both trim rows hold at every corner.
+and the smaller is reported. The largest trim step is 0.669 % at tt, 0.6997 % at
+slow and 0.578 % at fast, each at the step from code 0 to code 1, and the range
+each way is 8.84, 9.17 and 8.06 %, so both trim rows hold at every corner.
 
 The step row is judged at nominal, as the specification states it. Over 16
-mismatch samples at slow (``make trim-spread`` at commit 1476872, extracted core
-and trim, ``doc/trim_spread.rst``), the step from code 0 to code 1 has a mean of
-0.6989 % and a sigma of 0.0011 %, from 0.6972 to 0.7011 %, beside the nominal
-0.698 % of the fresh-clone run of commit 9a0ea2d (extracted core and trim). Two
-of the 16 samples exceed 0.7 % at that step, and one at the step from code 1 to
-code 2. The nominal margin of 0.002 % is less than two sigma of this spread.
+mismatch samples at slow (``make trim-spread`` at commit e986095, extracted
+core, trim and injector, ``doc/trim_spread.rst``), the step from code 0 to
+code 1 has a mean of 0.6990 % and a sigma of 0.0012 %, from 0.6973 to
+0.7012 %, and the step from code 1 to code 2 a mean of 0.6993 % and a sigma of
+0.0013 %. Three of the 16 samples exceed 0.7 % at the first step and five at
+the second, so a few dies in ten at the slow corner step by more than 0.7 %
+somewhere near code 0.
 
 .. include:: results.rst
    :start-line: 3
@@ -350,18 +351,21 @@ Known limits
 ------------
 
 - The trim rows hold with little to spare: the largest step at slow is
-  0.698 % against 0.7 % and the range at fast 8.05 % against 8 % (trim bench,
-  extracted). The trim ratio spreads by 1.148 from slow to fast against the
-  1.163 that the two rows allow together. ``doc/failures.rst`` records what
-  sets the spread.
+  0.6997 % against 0.7 % and the range at fast 8.06 % against 8 % (trim bench
+  of the run named in the results, extracted). The trim ratio spreads from
+  slow to fast by about as much as the two rows allow together.
+  ``doc/failures.rst`` records what sets the spread.
 - The design aims at 0.8 % of window margin at every corner and crossing in
-  the model. It reads 0.79 % at tt, 125 C, 1.62 V, and at ff, 125 C, 1.62 V
-  the model has no free-running swing to work from (below). The window row is
-  met at both points on the transistors.
+  the model. It reads 0.62 % at tt and 0.59 % at ff, both at 125 C and
+  1.62 V, where the high edge is the nearer (``make model-sweeps`` at commit
+  4a0dc4a). The drive's pull puts the lock range's centre about 0.9 % below
+  twice the trimmed free-running frequency. The window row is met at all
+  twelve points on the transistors.
 - At the crossed corners ss, 125 C, 1.62 V and ff, 125 C, 1.98 V with high
-  passives the free-running start-up is slower than 50 ns (``doc/crossings.rst``).
-  The start-up row applies at slow and -40 C, and a locked start is seeded by
-  the injection. At 125 C and 1.62 V with the code that the trim picks for
-  each process, the start-up takes 47.2 ns at tt (code 15), 39.3 ns at ss with
-  high passives (code 4) and 68.6 ns at ff with low passives (code 28)
-  (``make crossings`` at commit 1476872, extracted core and trim).
+  passives the free-running start-up at code 16 is slower than 50 ns
+  (``doc/crossings.rst``). The start-up row applies at slow and -40 C, and a
+  locked start is seeded by the injection. At 125 C and 1.62 V with the code
+  that the trim picks for each process, the start-up takes 46.6 ns at tt
+  (code 15), 38.5 ns at ss with high passives (code 4) and 69.1 ns at ff with
+  low passives (code 28) (``make crossings`` at commit e986095, extracted
+  core, trim and injector).

@@ -610,3 +610,28 @@ at tt printed an injector current of 0 with no error. The joined-finger netlist
 now takes each device's name from the schematic where its nets and model match
 exactly one schematic device, and a zero injector current with injection on
 stops the bench.
+
+Window margin lost on the high side when hot
+--------------------------------------------
+
+The model's sweep of the complementary injector (``make model-sweeps`` at
+commit 4a0dc4a) gives a window margin at every corner and crossing, now also
+at ff, 125 C, 1.62 V, where the input no longer pulls the free tank. It falls
+short of the design's 0.8 % at 125 C and 1.62 V: 0.62 % at tt and 0.59 % at
+ff, against 0.79 % at tt in the third revision. At every point the nearer edge
+is the high one (at tt and 125 C, 1.62 V, 2.27 % low and 0.62 % high), so the
+lock range is not too narrow but sits low. Two things put it there. The drive
+pulls the locked tank, so the lock range's centre lies about 0.9 % below twice
+the trimmed free-running frequency (the transistors' edges at tt, and the
+three-point fit's centre offset of -1.0 %), while the injector's own on and off
+states move the free-running frequency by only 0.05 % at tt and 0.03 % at fast.
+The tank then falls 0.6 % from 27 to 125 C at the same code. The narrower
+range of the lower current (5.8 % in the model at tt against 6.45 %) leaves
+less room for both. One attempt was made at the lever of current: an injector
+reference diode of 4.2 µm in place of 4.9 µm, about 17 % more injector current
+and 11 mW at tt, raised the margin only to 0.67 % at tt and 0.62 % at ff
+(model, extracted injector), because the pull grows with the drive. The levers
+left are the centring (a trim target that allows for the pull, which the
+production procedure's 2.40 GHz does not) and the tank's temperature
+coefficient. The window row itself holds at all twelve points on the
+transistors.
