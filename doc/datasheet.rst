@@ -195,17 +195,16 @@ at the same corner and code (``python3 -m brudiv.modelbench``):
 
 The code comes from the production procedure applied to the model's own tank
 line. At typical the ``model`` bench of the run named in the results gave
-Q 9.20, G 1.41 mS, V 0.533 V and I_inj 0.382 mA, so η is 0.510. The model's lock
-range of 6.45 % lies within 1 % of the 6.41 % that the same bench brackets on the
-transistors, and both choose code 15. Records too long for CI (the lock range
+Q 9.20, G 1.41 mS, V 0.521 V and I_inj 0.345 mA, so η is 0.471. The model's lock
+range of 5.81 % lies within 2 % of the 5.70 % that the same bench brackets on
+the transistors, and both choose code 15. Records too long for CI (the lock range
 against input amplitude and temperature, and the window margin at each corner
 and crossing) come from the model by ``make model-sweeps`` and are kept in
-``doc/model_sweeps.rst``. The sweeps put the window's narrowest margin that they
-could take at tt, 125 C and 1.62 V (0.79 % of the 4.84 GHz edge), and the lock
-range at 400 mVpp falls from 7.5 % at -40 C to 5.6 % at 125 C at the typical
-process. At ff, 125 C and 1.62 V the free-running core at its code of 28 does
-not reach 90 % of its amplitude within 190 ns, so the model has no swing to work
-from there, while the window bench locks at that point on the transistors.
+``doc/model_sweeps.rst``. The sweeps (``make model-sweeps`` at commit 4a0dc4a)
+give a margin at every corner and crossing. The narrowest is at 125 C and
+1.62 V, 0.59 % of the 4.84 GHz edge at ff and 0.62 % at tt, and the lock range
+at 400 mVpp falls from 6.45 % at -40 C to 4.85 % at 125 C at the typical
+process.
 
 .. figure:: lockrange_amplitude.png
 

@@ -546,30 +546,58 @@ before was mostly the machine's load. The levers taken, in order:
   and held-tank runs, which read a frequency or a current on their own, also
   stay at 5 ps.
 - Fewer runs in the lock-edge search (see "Adler fit misplaces the lock
-  edges").
-- The model bench sweeps only the five codes about the model's own code, 180 ns
+  edges"), which has not worked out.
+- The model bench sweeps only the five codes about the model's own code, 210 ns
   in place of the trim bench's 1 µs, and reports a bound when 2.40 GHz lies
   outside them.
+- The code pins of the trim bench and the model's sweep go through the
+  buffer-like 400 ohm of the pins that hold one level, in place of five kit
+  buffers. The trim bench at slow took 4.7 minutes against 6.8 with the kit
+  buffers (and the buffer cell at its earlier 1 mA, which moved the step by
+  0.0005 %), and its largest step at slow moved from 0.69983 to 0.69972 %.
+- The start-up run ends at 70 ns in place of 100 ns. The slowest of two
+  samples at slow moved from 28.887 to 28.876 ns.
 - Every drawn block's own configuration simulates its joined-finger
   extraction.
+
+The fresh-clone run of commit d381658 on two cores took 98.5 CPU-minutes and
+53.1 minutes of wall time, still over the 90 of the budget, with lockrange at
+36.5, window 17.9, trim 11.0, divider 10.3 and the model 9.9 CPU-minutes. The
+step of the lock runs cannot grow further: 12 ps would move the lock range by
+an estimated 0.08 % (the 0.055 % of 10 ps scaled by the square of the step),
+more than a tenth of the 0.66 % of margin left at slow and hot.
 
 Adler fit misplaces the lock edges
 ----------------------------------
 
-The lock-range search fits the half range and the path's phase to three locks
-within 0.4 % of the centre and starts each edge's search at the fit's edge. With
-the complementary injector at tt the fit put the edges at 4.6417 and
+The lock-range search fitted the half range and the path's phase to three locks
+within 0.4 % of the centre and started each edge's search at the fit's edge.
+With the complementary injector at tt the fit put the edges at 4.6417 and
 4.9416 GHz, while the search found them at 4.6082 and 4.8985 GHz (10 ps runs).
-The range is not centred on twice the free-running frequency, which the fit
-assumes, so the search stepped 0.4 % at a time from a start 0.7 % and 0.9 % off,
-and took 12 edge runs and 15 lock runs in all. A run that slips beats at
-sqrt(D² − H²) at the output, so it tells how far beyond the edge it lies. The
-search now starts just beyond the fit's edge, doubles its step outwards until a
-run slips, probes just inside the edge that the beat gives (from the fit's
-half range, or with no half range from two slipping runs), and confirms the
-bracket with one run just outside it. With an Adler divider whose fitted half
-range is within ±25 % the search brackets each edge to 0.1 % within the seven
-runs that it is allowed (``tests/test_benches.py``).
+The range is not centred on twice the free-running frequency, which that fit
+assumes, so the search stepped 0.4 % at a time from a start 0.7 % and 0.9 %
+off, and took 12 edge runs and 15 lock runs in all. A run that slips beats at
+sqrt(D² − H²) at the output, which tells how far beyond the edge it lies, so a
+first revision of the search probed just inside the edge that a slipping run's
+beat gave with the fit's half range. In the 8-core run of commit 15006b9 it
+took 40 edge runs over the four searches, but its guesses fell short: at slow a
+run 0.25 % beyond the edge beat as fast as Adler's law puts a run 0.7 %
+beyond it, and one search ran out of its seven runs with a 0.28 % bracket.
+
+The fit now takes its points 1 % either side of the centre and fits the
+centre's offset as a third unknown, which put the edges at tt and slow within
+0.3 % (at tt a centre 1.0 % below twice the free-running frequency), though
+0.9 % wide at fast. Each search brackets the predicted edge with a run each
+side, steps outwards or inwards, each step twice the last, until it has a
+bracket, then probes the edge that the beats of two slipping runs give (their
+hyperbola needs no half range), confirms it with one run outside, and halves
+otherwise. With an Adler divider whose prediction is up to 1.2 % off, the
+search brackets each edge to 0.1 % within its seven runs
+(``tests/test_benches.py``). In the fresh-clone run of commit d381658 it took
+45 edge runs over the four searches, five more than the first revision: the
+beats near the low edges do not follow the hyperbola either, and each guess
+that falls short costs its confirming run. The edge search still takes the
+largest share of the sign-off's CPU time.
 
 Injector gate slow to settle once held off
 ------------------------------------------
