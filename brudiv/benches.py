@@ -293,9 +293,9 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
     return results
 
 
-def free_run(point, code, temp=None, vdd=None, stop=FREE_STOP, amplitude=INPUT_AMPLITUDE):
+def free_run(point, code, temp=None, vdd=None, stop=FREE_STOP):
     """Free-running frequency and differential peak swing at the run's own temperature and supply, injection off."""
-    return free_runs(point, code, temp, vdd, stop, (amplitude,))[0]
+    return free_runs(point, code, temp, vdd, stop)[0]
 
 
 def free_runs(point, code, temp=None, vdd=None, stop=FREE_STOP, amplitudes=(INPUT_AMPLITUDE,)):
@@ -605,9 +605,10 @@ class Edge:
         return self.outer is not None and abs(self.outer - self.inner) <= EDGE_RESOLUTION * centre * 1.0001
 
     def probes_for(self, predicted, centre):
-        """A run each side of the predicted edge first, then steps out, or in, each twice the last,
-        until the edge is bracketed, then the edge that the beats of two slipping runs give, then
-        halving; every later probe lies inside the bracket by half the resolution."""
+        """A run just beyond the predicted edge, and one just inside it when that run slips, then
+        steps out, or in, each twice the last, until the edge is bracketed, then the edge that the
+        beats of two slipping runs give, then halving; every later probe lies inside the bracket by
+        half the resolution."""
         resolution = EDGE_RESOLUTION * centre
         if self.probes == 0:
             return [predicted + self.direction * resolution]
