@@ -141,7 +141,8 @@ def sweep_sources(codes):
 
 
 def code_sweep(point, centre):
-    """Free-running frequency of the codes within SWEEP_REACH of centre, held as the trim bench holds them."""
+    """Free-running frequency of the codes within SWEEP_REACH of centre, the first held SWEEP_HOLD
+    after en and each later one a trim bench slot."""
     codes = list(range(max(centre - SWEEP_REACH, 0), min(centre + SWEEP_REACH, 31) + 1))
     sources, stop = sweep_sources(codes)
     lines = deck(point, "brudiv code sweep", [], {"fin": 4.8e9, "amplitude": 0}) + sources
@@ -162,7 +163,8 @@ def code_sweep(point, centre):
 
 
 def nearest_code(sweep):
-    """The swept code nearest 2.40 GHz, and how many steps at least it lies from the sweep when 2.40 GHz is outside it."""
+    """The swept code nearest 2.40 GHz, and whether 2.40 GHz lies beyond the sweep, where an unswept
+    code may be nearer."""
     nearest = min(sweep.slots, key=lambda slot: abs(slot.frequency - TARGET))
     first, last = sweep.slots[0], sweep.slots[-1]
     # a higher code runs lower, so 2.40 GHz beyond an end code means the nearest code may lie further out

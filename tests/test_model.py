@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from brudiv import model
-from brudiv.modelbench import _quadrature
+from brudiv import benches, model, trimsweep
+from brudiv.modelbench import _quadrature, nearest_code, sweep_sources
 
 TANK = model.Tank(resonance=2.4e9, conductance=1e-3, q=10.0)
 
@@ -113,3 +113,38 @@ def test_phase_noise_falls_20_db_a_decade():
     assert far == pytest.approx(10 * math.log10(1e-22 / (4 * (0.88e-12 * 0.52) ** 2 * (2 * math.pi * 1e6) ** 2)))
     with pytest.raises(model.ModelError):
         model.phase_noise_dbc(10e-12, 0.88e-12, 0.0, 1e6)
+
+
+def sweep(codes, frequencies_ghz):
+    return trimsweep.Sweep([trimsweep.Slot(code, 0.0, 1.0, 1e9 * value, 0.5) for code, value in zip(codes, frequencies_ghz)])
+
+
+def test_nearest_code_inside_the_sweep():
+    nearest, outside = nearest_code(sweep([13, 14, 15, 16, 17], [2.43, 2.415, 2.401, 2.387, 2.373]))
+
+    assert (nearest.code, outside) == (15, False)
+
+
+@pytest.mark.parametrize("codes, frequencies", [
+    ([13, 14, 15, 16, 17], [2.39, 2.376, 2.362, 2.348, 2.334]),
+    ([13, 14, 15, 16, 17], [2.48, 2.466, 2.452, 2.438, 2.424])])
+def test_target_beyond_the_sweep_is_told(codes, frequencies):
+    nearest, outside = nearest_code(sweep(codes, frequencies))
+
+    assert outside
+    assert nearest.code in (codes[0], codes[-1])
+
+
+def test_target_beyond_code_0_needs_no_wider_sweep():
+    assert nearest_code(sweep([0, 1, 2], [2.39, 2.376, 2.362]))[1] is False
+
+
+def test_sweep_pins_step_through_the_codes():
+    lines, stop = sweep_sources([15, 16])
+    bit4 = next(line for line in lines if line.startswith("vd4 "))
+    bit0 = next(line for line in lines if line.startswith("vd0 "))
+
+    # code 15 has bit 0 set and bit 4 clear, code 16 the other way round
+    assert bit0.split("pwl(")[1].startswith("0 {vdd * 1}") and bit0.rstrip(")").endswith("{vdd * 0}")
+    assert bit4.split("pwl(")[1].startswith("0 {vdd * 0}") and bit4.rstrip(")").endswith("{vdd * 1}")
+    assert stop == pytest.approx(benches.T_EN + 90e-9 + 30e-9)
