@@ -561,8 +561,11 @@ before was mostly the machine's load. The levers taken, in order:
   extraction.
 
 The fresh-clone run of commit d381658 on two cores took 98.5 CPU-minutes and
-53.1 minutes of wall time, still over the 90 of the budget, with lockrange at
-36.5, window 17.9, trim 11.0, divider 10.3 and the model 9.9 CPU-minutes. The
+53.1 minutes of wall time, and that of commit ed3f4e6, with the same
+simulations and the same figures, 89.6 CPU-minutes and 48.9 minutes, against
+the 90 of the budget. The machine alone moves the figure by a tenth, so the
+budget is not held with margin. In the second run lockrange took 30.8, trim
+14.0, window 10.8, the model 10.4 and divider 9.1 CPU-minutes. The
 step of the lock runs cannot grow further: 12 ps would move the lock range by
 an estimated 0.08 % (the 0.055 % of 10 ps scaled by the square of the step),
 more than a tenth of the 0.66 % of margin left at slow and hot.

@@ -101,34 +101,37 @@ and the window's margin in `doc/model_sweeps.rst`.
 
 ### Run time
 
-The fresh-clone `.ci/run` of commit d381658 under `taskset -c 0,1`, with HOME
-unset and the other six cores idle, took 53.1 minutes of wall time and
-98.5 CPU-minutes (5828 s user, 84 s system). That is over the sign-off's
-budget of 90 CPU-minutes, which stays open in `signoff/pending`. The third
-revision's run of commit 9a0ea2d took 155.3 CPU-minutes. Each bench's share
-below is the time from the first to the last file of each of its run folders
-in that run's `build/signoff`, added up; every run is one single-threaded
+The fresh-clone `.ci/run` of commit ed3f4e6 under `taskset -c 0,1`, with HOME
+unset and the other six cores idle, took 48.9 minutes of wall time and
+89.6 CPU-minutes (5300 s user, 77 s system). The run of commit d381658 an hour
+before it, under the same conditions and with the same simulations (its
+`spec/values.csv` is identical), took 53.1 minutes and 98.5 CPU-minutes, so
+the machine alone moves the figure by about a tenth. The sign-off's budget is
+90 CPU-minutes, and with so little margin it stays open in `signoff/pending`.
+The third revision's run of commit 9a0ea2d took 155.3 CPU-minutes. Each bench's
+share below is the time from the first to the last file of each of its run
+folders in the run of ed3f4e6, added up; every run is one single-threaded
 ngspice process or command, and two ran at a time on the two cores. The
-planted faults, the tests and the extraction take the remaining 3.6 minutes.
+planted faults, the tests and the extraction take the rest.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| lockrange | 3 corners, 4 searches, each a free run with and without the input, 3 fit locks and up to 7 runs an edge | 36.5 |
-| window | 12 points, a procedure and 2 lock runs each | 17.9 |
-| trim | 3 corners, 1 µs each at a 5 ps step | 11.0 |
-| divider | 3 corners, a procedure and 3 lock runs with the logic | 10.3 |
-| model | tt: procedure, block runs, a lock-range search and a sweep of 5 codes | 9.9 |
-| flow | the stock OpenROAD flow and two OpenSTA corners | 3.0 |
-| startup | 16 mismatch samples at slow | 3.0 |
-| adler | tt: procedure and block runs | 1.6 |
-| bank (brudiv_trim) | 16 mismatch samples at tt | 0.9 |
-| bias | 3 corners | 0.4 |
+| lockrange | 3 corners, 4 searches, each a free run with and without the input, 3 fit locks and up to 7 runs an edge | 30.8 |
+| trim | 3 corners, 1 µs each at a 5 ps step | 14.0 |
+| window | 12 points, a procedure and 2 lock runs each | 10.8 |
+| model | tt: procedure, block runs, a lock-range search and a sweep of 5 codes | 10.4 |
+| divider | 3 corners, a procedure and 3 lock runs with the logic | 9.1 |
+| startup | 16 mismatch samples at slow | 3.4 |
+| flow | the stock OpenROAD flow and two OpenSTA corners | 3.1 |
+| adler | tt: procedure and block runs | 1.8 |
+| bank (brudiv_trim) | 16 mismatch samples at tt | 1.0 |
+| bias | 3 corners | 0.6 |
 | startup (brudiv_core) | slow | 0.2 |
 | bias_startup | 3 corners | 0.1 |
 | inj (brudiv_inj) | 3 corners | 0.1 |
 | rtl | Icarus bench and reset test | 0.01 |
 
-The lock runs of the four command benches take about four fifths of the
+The lock runs of the four command benches take about three quarters of the
 simulation time. Each holds 100 ns of settling and 210 output cycles at a
 10 ps step, and the search of the lock range's edges to 0.1 % takes 11 to 12
 of them a search.
