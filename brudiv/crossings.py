@@ -59,7 +59,7 @@ def table(results, revision, benches=BENCHES):
              "Each block's shortest bench was run once at the crossings of process, supply,",
              "temperature and passives that the specification's ranges allow, beyond the three",
              f"sign-off corners, by ``make crossings`` on {date.today().isoformat()} at commit {revision}.",
-             "The drawn core and trim bank are simulated as extracted, the other blocks as schematics.",
+             "The drawn core, trim bank and injector are simulated as extracted, the other blocks as schematics.",
              "This file is written by ``python3 -m brudiv.crossings``.", ""]
     for bench, (blocks, keys, corners) in benches.items():
         title = f"{bench} ({blocks})"

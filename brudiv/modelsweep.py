@@ -79,8 +79,8 @@ def _sim(bench, corner, folder, signoff):
 def record(results, revision, output):
     lines = ["Model sweeps", "============", "",
              "The Adler model's lock range and window margin over input amplitude, temperature",
-             "and the crossed corners, with its parameters from block runs of the extracted core",
-             "and trim at each point and the code of the production procedure at 27 C and 1.8 V.",
+             "and the crossed corners, with its parameters from block runs of the extracted core,",
+             "trim and injector at each point and the code of the production procedure at 27 C and 1.8 V.",
              f"This file is written by ``python3 -m brudiv.modelsweep`` (``make model-sweeps``),",
              f"run on {date.today().isoformat()} at commit {revision}. The figures are the model's, not",
              "transistor lock ranges.", ""]

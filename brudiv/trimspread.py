@@ -14,7 +14,7 @@ CONFIG = "crossings/brudiv.toml"
 BENCH = "trim_spread"
 CORNER = "slow"
 STEPS = ("step_0_to_1_pct", "step_1_to_2_pct")
-DRAWN = ("brudiv_core", "brudiv_trim")
+DRAWN = ("brudiv_core", "brudiv_trim", "brudiv_inj")
 STEP_LIMIT_PCT = 0.7
 
 
@@ -97,7 +97,8 @@ def record(samples, revision, day, command):
     lines = ["Trim step spread at slow", "========================", "",
              "The free-running frequency at trim codes 0, 1 and 2 was simulated at the slow corner",
              "(ss, high resistance and capacitance, -40 C, 1.62 V) with injection off, once for each",
-             f"of {len(samples)} mismatch samples with the seeds shown, on the extracted core and trim bank.",
+             f"of {len(samples)} mismatch samples with the seeds shown, on the extracted core, trim bank",
+             "and injector.",
              "Code 0 is held for 60 ns after en and every later code for 30 ns, and each slot passes the",
              "trim bench's settling checks before its frequency is read. The steps are given as a share",
              f"of the lower code's frequency. The run was made by ``{command}`` on {day} at",
