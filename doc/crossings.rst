@@ -3,8 +3,8 @@ Crossed corners
 
 Each block's shortest bench was run once at the crossings of process, supply,
 temperature and passives that the specification's ranges allow, beyond the three
-sign-off corners, by ``make crossings`` on 2026-12-21 at commit e986095.
-The drawn core and trim bank are simulated as extracted, the other blocks as schematics.
+sign-off corners, by ``make crossings`` on 2026-12-21 at commit 01443c5.
+The drawn core, trim bank and injector are simulated as extracted, the other blocks as schematics.
 This file is written by ``python3 -m brudiv.crossings``.
 
 startup (brudiv_core, brudiv_trim, brudiv_buf)

@@ -164,7 +164,7 @@ slow and 0.578 % at fast, each at the step from code 0 to code 1, and the range
 each way is 8.84, 9.17 and 8.06 %, so both trim rows hold at every corner.
 
 The step row is judged at nominal, as the specification states it. Over 16
-mismatch samples at slow (``make trim-spread`` at commit e986095, extracted
+mismatch samples at slow (``make trim-spread`` at commit 01443c5, extracted
 core, trim and injector, ``doc/trim_spread.rst``), the step from code 0 to
 code 1 has a mean of 0.6990 % and a sigma of 0.0012 %, from 0.6973 to
 0.7012 %, and the step from code 1 to code 2 a mean of 0.6993 % and a sigma of
@@ -366,5 +366,5 @@ Known limits
   locked start is seeded by the injection. At 125 C and 1.62 V with the code
   that the trim picks for each process, the start-up takes 46.6 ns at tt
   (code 15), 38.5 ns at ss with high passives (code 4) and 69.1 ns at ff with
-  low passives (code 28) (``make crossings`` at commit e986095, extracted
+  low passives (code 28) (``make crossings`` at commit 01443c5, extracted
   core, trim and injector).

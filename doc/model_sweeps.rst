@@ -2,8 +2,8 @@ Model sweeps
 ============
 
 The Adler model's lock range and window margin over input amplitude, temperature
-and the crossed corners, with its parameters from block runs of the extracted core
-and trim at each point and the code of the production procedure at 27 C and 1.8 V.
+and the crossed corners, with its parameters from block runs of the extracted core,
+trim and injector at each point and the code of the production procedure at 27 C and 1.8 V.
 This file is written by ``python3 -m brudiv.modelsweep`` (``make model-sweeps``),
 run on 2026-12-21 at commit 4a0dc4a. The figures are the model's, not
 transistor lock ranges.

@@ -3,11 +3,12 @@ Trim step spread at slow
 
 The free-running frequency at trim codes 0, 1 and 2 was simulated at the slow corner
 (ss, high resistance and capacitance, -40 C, 1.62 V) with injection off, once for each
-of 16 mismatch samples with the seeds shown, on the extracted core and trim bank.
+of 16 mismatch samples with the seeds shown, on the extracted core, trim bank
+and injector.
 Code 0 is held for 60 ns after en and every later code for 30 ns, and each slot passes the
 trim bench's settling checks before its frequency is read. The steps are given as a share
-of the lower code's frequency. The run was made by ``python3 -m brudiv.trimspread --samples 16 --jobs 4`` on 2026-12-21 at
-commit 4a0dc4a-dirty, and this file is written by it.
+of the lower code's frequency. The run was made by ``python3 -m brudiv.trimspread --samples 16 --jobs 3`` on 2026-12-21 at
+commit 01443c5, and this file is written by it.
 
 .. list-table::
    :header-rows: 1
