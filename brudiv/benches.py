@@ -20,6 +20,10 @@ STEP = 5e-12
 # procedure run at the same step trims out, and moved the lock range at tt by 0.055 % (6.163 to
 # 6.108 %). Frequencies read on their own (free runs, held tank) keep the finer step.
 LOCK_STEP = 10e-12
+# lock runs skip a device whose terminal voltages have not moved, which saves about a tenth of
+# their time because the bias and the trim's logic sit still; it moves the supply and injector
+# currents by about 0.1 %, so the runs that read a frequency on its own keep every evaluation
+LOCK_OPTIONS = ("option bypass=1",)
 EDGE = 100e-12
 # pin edges sit half a noise step off the noise source's 100 ps grid, because coincident
 # breakpoints stop ngspice with a time step too small
@@ -109,12 +113,12 @@ def deck(point, title, includes, params, temp=None, vdd=None, rig=("noise_source
     return lines
 
 
-def control(runs, vectors, measures=(), step=STEP):
+def control(runs, vectors, measures=(), step=STEP, options=()):
     """runs: [(record, stop, {param: value})]; each run resets and reruns the transient with its changes."""
     probed = " ".join([vector for _, vector in vectors] + list(measures))
     # the replica devices are read after an operating point, never during the transient
     saved = dict.fromkeys(re.findall(r"\b[vi]\([^)]*\)|@m\.xdut[\w.]+\[\w+\]", probed))
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *options]
     for index, (record, stop, changes) in enumerate(runs):
         lines += [f"alterparam {name}={value:.10g}" for name, value in changes.items()]
         if index:
@@ -283,7 +287,7 @@ def lock_runs(point, name, code, inputs, free_running, temp=None, vdd=None):
     stop = lock_stop(T_EN, inputs, free_running)
     lines = deck(point, f"brudiv lock {name}", ["pins.spice", "lock_code.spice"], pin_params(code, 1, inputs[0]), temp, vdd)
     runs = [(f"{name}{index}.txt", stop, {"fin": f_in}) for index, f_in in enumerate(inputs)]
-    text = simulate(point, name, lines + control(runs, LOCK_VECTORS, lock_measures(T_EN, stop), LOCK_STEP))
+    text = simulate(point, name, lines + control(runs, LOCK_VECTORS, lock_measures(T_EN, stop), LOCK_STEP, LOCK_OPTIONS))
 
     results = []
     for index, f_in in enumerate(inputs):
@@ -456,7 +460,7 @@ def divider_run(point, code, f_in, free, headroom):
         window = f"from={start + SETTLE:.6g} to={stop:.6g}"
         measures += ["let half = v(vdd)[0] / 2"] + [line.replace("{window}", window) for line in HEADROOM]
     lines = deck(point, "brudiv divider with its logic", includes, frame_params(code) | {"fin": f_in})
-    text = simulate(point, name, lines + control([(f"{name}.txt", stop, {})], LOCK_VECTORS, measures, LOCK_STEP))
+    text = simulate(point, name, lines + control([(f"{name}.txt", stop, {})], LOCK_VECTORS, measures, LOCK_STEP, LOCK_OPTIONS))
     run = read_lock(point, point.folder / f"{name}.txt", f_in, start, stop, text, 0, plot=headroom)
     report_run("divider", run)
     if headroom:
