@@ -358,8 +358,11 @@ Known limits
   the model. It reads 0.62 % at tt and 0.59 % at ff, both at 125 C and
   1.62 V, where the high edge is the nearer (``make model-sweeps`` at commit
   4a0dc4a). The drive's pull puts the lock range's centre about 0.9 % below
-  twice the trimmed free-running frequency. The window row is met at all
-  twelve points on the transistors.
+  twice the trimmed free-running frequency, and where 2.40 GHz falls between
+  two codes moves the margin by up to 0.28 %. Three attempts (more injector
+  current, the Colpitts ratio, a narrower PMOS pair) did not close it at ff
+  (``doc/failures.rst``). The window row is met at all twelve points on the
+  transistors.
 - At the crossed corners ss, 125 C, 1.62 V and ff, 125 C, 1.98 V with high
   passives the free-running start-up at code 16 is slower than 50 ns
   (``doc/crossings.rst``). The start-up row applies at slow and -40 C, and a

@@ -559,6 +559,18 @@ before was mostly the machine's load. The levers taken, in order:
   samples at slow moved from 28.887 to 28.876 ns.
 - Every drawn block's own configuration simulates its joined-finger
   extraction.
+- Lock runs let ngspice bypass a device whose terminal voltages have not moved
+  since its last evaluation (``option bypass=1``). A lock run spends about 70 %
+  of its time loading the devices, at 3.0 Newton iterations a point with no
+  point rejected, and the bias alone holds 31 of the 78 transistors of a lock
+  deck: with the bias replaced by fixed sources the load time fell by about a
+  third. With bypass a lock run at tt took 38.0 s against 42.7 s, run beside
+  each other on two cores, its supply current moved by 0.1 % and its locked
+  phase by 0.1 degree, the window bench at slow printed the same four drifts,
+  and the lock range at tt found its edges (4.6165 and 4.8923 GHz) inside the
+  brackets of the run before. Frequencies read on their own keep every
+  evaluation, because bypass moved the trim bench's largest step at slow from
+  0.699717 to 0.70412 %.
 
 The fresh-clone run of commit d381658 on two cores took 98.5 CPU-minutes and
 53.1 minutes of wall time, and that of commit ed3f4e6, with the same
@@ -661,8 +673,67 @@ range of the lower current (5.8 % in the model at tt against 6.45 %) leaves
 less room for both. One attempt was made at the lever of current: an injector
 reference diode of 4.2 µm in place of 4.9 µm, about 17 % more injector current
 and 11 mW at tt, raised the margin only to 0.67 % at tt and 0.62 % at ff
-(model, extracted injector), because the pull grows with the drive. The levers
-left are the centring (a trim target that allows for the pull, which the
-production procedure's 2.40 GHz does not) and the tank's temperature
-coefficient. The window row itself holds at all twelve points on the
-transistors.
+(model, extracted injector), because the pull grows with the drive.
+
+Two more attempts were run on the model's margin bench at 125 C and 1.62 V
+(crossings tt_hot_low_supply and fast_hot_low_supply), in a scratch copy with
+the extracted core edited as its schematic. For the Colpitts ratio the unit
+capacitors were reconnected in the extracted netlist, so their wiring stays
+that of the drawn core. The unchanged copy gave the recorded 0.623 % and
+0.591 %.
+
+2. The Colpitts ratio C1 : 2C2 at 18 : 22 units in place of 16 : 24 (feedback
+   0.45). The injected quadrature current rose about 9 %, its mean (the pull)
+   stayed at 0.021 mA, and the tank fell about 0.04 % less when hot. The
+   margin read 0.921 % at tt but 0.403 % at ff, where the procedure's code now
+   lands 0.21 % below 2.40 GHz. At 14 : 26 it read 0.380 % at ff. With 18 : 22
+   the trim at slow kept its largest step at 0.6926 % and its range at
+   9.07 %.
+3. The cross-coupled PMOS pair at 100 µm in place of 120 µm, for a smaller
+   temperature coefficient. The tank fell about 0.05 % less from 27 to 125 C,
+   but the injected current fell by 13 to 19 %. The margin read 0.869 % at tt
+   and 0.436 % at ff, and the trim's largest step at slow rose to 0.7087 %,
+   over its limit.
+
+Where 2.40 GHz falls between two codes moves each figure by up to 0.28 %,
+because one code moves the tank by 0.57 % at tt and 0.48 % at ff. Scaled to a
+code that lands on 2.40 GHz, the high margin at ff is 0.52 % as drawn, 0.615 %
+with 18 : 22 and 0.51 % with the narrower pair, and at tt (whose code lands
+0.19 % low) 0.81 % as drawn. No attempt closes the gap at ff, so none was
+taken.
+
+The tank's fall of 0.64 % from 27 C, 1.8 V to 125 C, 1.62 V at ff and code 28
+(free runs of 150 ns, extracted netlists) is 0.51 % of temperature and 0.18 %
+of supply. The kit's MIM capacitor has no temperature coefficient and the
+inductor model is fixed. Junction areas set to zero remove 0.09 % of the fall
+(PMOS pair 0.047 %, Colpitts devices 0.031 %, trim switches 0.014 %). The rest
+is gate and channel capacitance, with the swing falling from 486 to 298 mV,
+and about 0.3 % of it comes with the PMOS pair.
+
+The variables that set the margin, and what moved each:
+
+- injector current: attempt 1 (17 % more);
+- Colpitts feedback ratio: attempt 2 (18 : 22 and 14 : 26);
+- PMOS pair width: attempt 3 (100 µm);
+- Colpitts device width: a run at 60 µm left the hot fall at 0.635 %;
+- tail current: held on iref at 0.35 mA (design review X1, X2); 0.4 mA lost
+  the window at fast in the hot start-up's first attempt, and tails of 35 µm
+  did not start at 27 C;
+- Colpitts gate bias vg and the injector's split between its NMOS and PMOS:
+  not moved;
+- inductance (5 nH): not moved, because with the tank capacitance it sets the
+  trim ratio r and its spread S, which hold the trim rows within 1.2 % of each
+  other, and the start-up's loop gain scales with it;
+- trim unit cell and the bank's tiling: not moved, because they set the step,
+  and five bits with 8 % of range each way need a step of at least 0.52 %, so
+  the code can land up to 0.26 % away at any design;
+- the trim target: fixed by the specification's procedure at the code nearest
+  2.40 GHz.
+
+The model's low and high margins at every corner point show that a lock centre
+0.21 % to 0.98 % higher would hold 0.8 % everywhere (1.19 % at a shift of
+0.6 %). A capacitance switched onto the tank while injection is off would do
+it within the procedure, but one tile on (12.5 fF in the bank bench at tt)
+adds about 1.5 % to the capacitance that the trim is measured with, against the
+1.2 % that S leaves between the step and range rows, so it would need the fixed
+capacitor retuned below one unit. The window row itself holds at all twelve points on the transistors.
