@@ -501,6 +501,70 @@ met, and at the hot crossings the start-up is bounded by the window at fast,
 which needs the 0.35 mA tails. The core keeps them, and the hot start-up stays
 listed in ``signoff/pending`` as out of reach.
 
+Hot start-up, three more attempts
+---------------------------------
+
+Three variables that the first attempts left alone were run in a scratch copy,
+each with the changed devices scaled in the extracted netlist and in its
+schematic alike, so the wiring of a wider device is not included. The start-up
+ran on the crossings configuration (16 samples of the code-16 bench, and the
+trimmed start-up at each process's own code) and the trim bench at slow and
+fast. The unchanged copy gave the recorded 38.5 and 69.1 ns and a largest step
+of 0.69972 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Own code at slow_hot, fast_hot_low_supply, fast_high_passives (ns)
+     - Code 16 at 70 ns, slow_hot and fast_high_passives (median swing)
+     - Largest step at slow
+     - Range at fast
+     - S
+   * - as drawn
+     - 38.5, 69.1, 40.0
+     - 118 and 75 mV, not settled
+     - 0.6997 %
+     - 8.06 %
+     - 1.149
+   * - trim switches twice as wide
+     - 37.8, 55.7, 38.5
+     - 262 and 168 mV, not settled
+     - 0.6153 %
+     - 7.25 %
+     - 1.134
+   * - Colpitts pair 120 µm
+     - 37.3, 64.6, 37.9
+     - 139 and 106 mV, not settled
+     - 0.6866 %
+     - 7.94 %
+     - 1.148
+   * - PMOS pair 160 µm
+     - 35.1, 52.3, 35.1
+     - 232 and 205 mV, not settled
+     - 0.6823 %
+     - 7.72 %
+     - 1.177
+
+Each fails the trim's range at fast, and none settles the code-16 bench within
+its 70 ns. The wider switches are the useful lever. Their lower on-tile loss
+doubles the code-16 swing at 70 ns and brings code 28 at ff to 55.7 ns, and the
+spread S falls to 1.134. Their off-state capacitance lowers f(0) at slow from
+2.4754 to 2.4292 GHz, which cuts the trim ratio by 12 %. A bank that takes
+that back needs about 12 % more capacitance swing a tile at the same total,
+larger tiles against a smaller fixed capacitor. Scaled from the ratios above,
+with S at 1.134, it would hold the step at slow near 0.684 % and the range at
+fast at 8 %. That means
+redrawing the bank's unit and the core's fixed capacitor, and it has not been
+done. The wider PMOS pair is fastest at its own code (code 25 in place of 28
+at ff), but its capacitance on tp and tn raises S over the 1.163 at which the
+two trim rows can hold together.
+
+The inductance (5 nH) was not run. At 6 nH with Q 10 every tank capacitor
+shrinks to 5/6 while the devices' and the wiring's capacitance stays, so the
+non-MIM share of C0 grows by about a sixth, the trim ratio falls by 3 to 4 %
+and S rises, the change that took the wider PMOS pair over its limit.
+
 Model centre on the wrong side
 ------------------------------
 
