@@ -565,6 +565,14 @@ shrinks to 5/6 while the devices' and the wiring's capacitance stays, so the
 non-MIM share of C0 grows by about a sixth, the trim ratio falls by 3 to 4 %
 and S rises, the change that took the wider PMOS pair over its limit.
 
+The variables that set the hot start-up, and what moved each: the tail current
+(0.4 and 0.45 mA, and its temperature law in design review X1 and X2), the
+Colpitts ratio (20 : 20), the trim switches' width, the Colpitts and PMOS pair
+widths (the attempts above), the inductance (estimated, not run), and the
+trim's unit cell and tiling together with the fixed capacitor (the redrawn
+bank that the wider switches need, not built). The Colpitts gate bias vg was
+not moved.
+
 Model centre on the wrong side
 ------------------------------
 
