@@ -253,3 +253,39 @@ def test_startup_needs_enable():
 
     with pytest.raises(benches.BenchError, match="never rises"):
         benches.startup_figures(time, 0 * enable, tank, 0.81)
+
+
+class _DeckWritten(Exception):
+    pass
+
+
+def _deck_lines(monkeypatch, tmp_path, run):
+    written = []
+
+    def capture(point, name, lines):
+        written.extend(lines)
+        raise _DeckWritten
+
+    monkeypatch.setattr(benches, "simulate", capture)
+    point = benches.Point("tt", "tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(_DeckWritten):
+        run(point)
+    return written
+
+
+def test_lock_runs_bypass_still_devices(monkeypatch, tmp_path):
+    lines = _deck_lines(monkeypatch, tmp_path, lambda point: benches.lock_runs(point, "lock", 15, [4.8e9], 2.4e9))
+
+    assert "option bypass=1" in lines
+    assert lines.index("option bypass=1") < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+
+
+@pytest.mark.parametrize("run", [
+    lambda point: benches.free_run(point, 15),
+    lambda point: benches.procedure_frequencies(point),
+])
+def test_frequency_runs_evaluate_every_device(monkeypatch, tmp_path, run):
+    lines = _deck_lines(monkeypatch, tmp_path, run)
+
+    assert any(line.startswith("tran ") for line in lines)
+    assert not any("bypass" in line for line in lines)
