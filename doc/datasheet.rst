@@ -196,8 +196,9 @@ at the same corner and code (``python3 -m brudiv.modelbench``):
 The code comes from the production procedure applied to the model's own tank
 line. At typical the ``model`` bench of the run named in the results gave
 Q 9.20, G 1.41 mS, V 0.521 V and I_inj 0.345 mA, so η is 0.471. The model's lock
-range of 5.81 % lies within 2 % of the 5.70 % that the same bench brackets on
-the transistors, and both choose code 15. Records too long for CI (the lock range
+range of 5.81 % lies within 0.1 % of the 5.80 % that the same bench brackets on
+the transistors, and both choose code 15. The transistors' edges are bracketed
+to about 0.1 % each, so the agreement is known to about 3 %. Records too long for CI (the lock range
 against input amplitude and temperature, and the window margin at each corner
 and crossing) come from the model by ``make model-sweeps`` and are kept in
 ``doc/model_sweeps.rst``. The sweeps (``make model-sweeps`` at commit 4a0dc4a)

@@ -654,6 +654,14 @@ step of the lock runs cannot grow further: 12 ps would move the lock range by
 an estimated 0.08 % (the 0.055 % of 10 ps scaled by the square of the step),
 more than a tenth of the 0.66 % of margin left at slow and hot.
 
+With the lock runs bypassing still devices, the fresh-clone run of commit
+12a5921 took 86.4 CPU-minutes and 46.3 minutes of wall time on two cores,
+within the budget. Its figures moved only within the lock-edge search's
+brackets: the lock range at fast read 4.517 % against 4.598 %, with its low
+edge bracketed between 4.6484 and 4.6537 GHz against 4.6491 and 4.6515 GHz
+before, and the model's agreement at tt went from 1.91 % to 0.06 % because
+the transistors' range at tt read 5.801 % against 5.696 %.
+
 Adler fit misplaces the lock edges
 ----------------------------------
 
