@@ -68,8 +68,8 @@ blocks: all extract
 # datasheet curves, drawn from the records of the last signoff run, and the layouts
 SPEC_RUN := build/signoff/brudiv/spec
 plots:
-	$(PYTHON) -m brudiv.trimsweep $(SPEC_RUN)/trim/tt/trim_tank.txt $(SPEC_RUN)/trim/slow/trim_tank.txt \
-		$(SPEC_RUN)/trim/fast/trim_tank.txt --labels tt,slow,fast --plot doc/trim_curve.png
+	$(PYTHON) -m brudiv.trimsweep $(SPEC_RUN)/trim/tt $(SPEC_RUN)/trim/slow $(SPEC_RUN)/trim/fast \
+		--labels tt,slow,fast --plot doc/trim_curve.png
 	cp $(SPEC_RUN)/divider/tt/lissajous.png doc/divider_lissajous.png
 	$(PYTHON_EXE) layout/snapshot.py build/gds/brudiv_core.gds doc/brudiv_core.png
 	$(PYTHON_EXE) layout/snapshot.py build/gds/brudiv_trim.gds doc/brudiv_trim.png

@@ -1,25 +1,50 @@
-* a code holds for 30 ns because bit 4 still moves the frequency by 0.01 % at 20 ns after it
-* turns on, and the post script rejects a slot that drifts by more than 0.02 % in its last 5 ns
-* every pin edge lies half a step off the noise source's 100 ps grid, because an edge on a
-* breakpoint stops ngspice with a time step too small
-.param t_en=5.05n hold=60n slot=30n edge=100p
-.param t_code={t_en + hold}
+.include "fixture.spice"
+.include "noise_source.spice"
+.include "rig.spice"
+.include "pins.spice"
+.include "lock_code.spice"
 
-* enable and injection enable
-ven en_drive 0 pwl(0 0 {t_en} 0 {t_en + edge} {vdd})
-xen en_drive en vddb 0 pin_driver
-vinj_en inj_en_level 0 0
-rinj_en inj_en_level inj_en {r_pin}
+* Every code is held on its pins from the start and runs on its own from en, and each record
+* ends t_read after en, where the post script reads its last 5 ns. The free-running frequency
+* still rises by about 0.01 % between 60 and 90 ns after en as vg and the off tiles' nodes
+* settle, so codes read one after another in a single run would take that rise into each step.
+* By 75 ns the noise source has stopped and code 31 at fast has settled.
+.param fin=4.8g amplitude=0 inj_on=0 t_en=5.05n edge=100p t_read=75n
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+.csparam t_stop={t_en + t_read}
 
-* binary count from code 0, one code a slot after the hold, each pin through a buffer-like
-* source resistance, because each pin holds one level for a slot and a kit buffer costs time
-vd0 d0_drive 0 pulse(0 {vdd} {t_code} {edge} {edge} {slot - edge} {2 * slot})
-vd1 d1_drive 0 pulse(0 {vdd} {t_code + slot} {edge} {edge} {2 * slot - edge} {4 * slot})
-vd2 d2_drive 0 pulse(0 {vdd} {t_code + 3 * slot} {edge} {edge} {4 * slot - edge} {8 * slot})
-vd3 d3_drive 0 pulse(0 {vdd} {t_code + 7 * slot} {edge} {edge} {8 * slot - edge} {16 * slot})
-vd4 d4_drive 0 pulse(0 {vdd} {t_code + 15 * slot} {edge} {edge} {16 * slot - edge} {32 * slot})
-rd0 d0_drive d0 {r_pin}
-rd1 d1_drive d1 {r_pin}
-rd2 d2_drive d2 {r_pin}
-rd3 d3_drive d3 {r_pin}
-rd4 d4_drive d4 {r_pin}
+* 32 runs a corner: KLU factors this netlist about a fifth faster than the default solver
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.tp) v(xdut.tn)
+
+let code = 0
+while code <= last_code
+  let bit0 = code - 2 * floor(code / 2)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit2 = floor(code / 4) - 2 * floor(code / 8)
+  let bit3 = floor(code / 8) - 2 * floor(code / 16)
+  let bit4 = floor(code / 16)
+  alterparam bit0 = $&bit0
+  alterparam bit1 = $&bit1
+  alterparam bit2 = $&bit2
+  alterparam bit3 = $&bit3
+  alterparam bit4 = $&bit4
+  reset
+  tran 5p $&t_stop 0 5p
+
+  * the code and en are read back at the pins, so the post script needs no copy of the schedule
+  * each pin is thresholded on its own because the switch gates pick up the tank swing
+  let tank = v(xdut.tp) - v(xdut.tn)
+  let half = v(vdd) / 2
+  let pins = (v(d0) gt half) + 2 * (v(d1) gt half) + 4 * (v(d2) gt half) + 8 * (v(d3) gt half) + 16 * (v(d4) gt half)
+  let enabled = v(en) gt half
+  set name = "$&code"
+  wrdata trim_tank_{$name}.txt tank pins enabled
+  let code = code + 1
+end
+.endc

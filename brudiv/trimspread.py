@@ -99,8 +99,8 @@ def record(samples, revision, day, command):
              "(ss, high resistance and capacitance, -40 C, 1.62 V) with injection off, once for each",
              f"of {len(samples)} mismatch samples with the seeds shown, on the extracted core, trim bank",
              "and injector.",
-             "Code 0 is held for 60 ns after en and every later code for 30 ns, and each slot passes the",
-             "trim bench's settling checks before its frequency is read. The steps are given as a share",
+             "Each code is held on its pins from the start in a run of its own and read 70 to 75 ns",
+             "after en, where it passes the trim bench's settling checks. The steps are given as a share",
              f"of the lower code's frequency. The run was made by ``{command}`` on {day} at",
              f"commit {revision}, and this file is written by it.", ""]
     rows = [[str(sample.number), str(sample.seed), *(f"{step:.4f}" for step in sample.steps)] for sample in samples]

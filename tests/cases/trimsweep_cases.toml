@@ -116,3 +116,50 @@ step_first_pct = 0.5
 step_last_pct = 0.5
 slot = 4e-9
 message = "under the 5 ns window"
+
+# codes each held in a run of their own, read t_read after en, while the frequency of every code
+# rises by rise.pct after en with rise.time_constant, as the free-running core does
+
+[held]
+t_en = 5e-9
+t_read = 30e-9
+time_step = 10e-12
+rise = {pct = 0.03, time_constant = 30e-9}
+
+[[held_failure]]
+name = "wrong_code_on_pins"
+description = "the record of code 9 holds code 8 on its pins"
+step_first_pct = 0.5
+step_last_pct = 0.5
+pins = {"9" = 8}
+message = "the record of code 9 holds code 8"
+
+[[held_failure]]
+name = "never_enabled"
+step_first_pct = 0.5
+step_last_pct = 0.5
+never_enabled = 4
+message = "en never rises in the record of code 4"
+
+[[held_failure]]
+name = "read_later"
+description = "code 20 runs 2 ns longer than the others"
+step_first_pct = 0.5
+step_last_pct = 0.5
+late = {"20" = 2e-9}
+message = "not at one time"
+
+[[held_failure]]
+name = "still_rising"
+description = "every code rises by 1 % with a 4 ns time constant, too fast for its 30 ns"
+step_first_pct = 0.5
+step_last_pct = 0.5
+rise = {pct = 3.0, time_constant = 8e-9}
+message = "never settled: its frequency moves"
+
+[[held_failure]]
+name = "oscillator_dead"
+step_first_pct = 0.5
+step_last_pct = 0.5
+swing = 0.01
+message = "not running"
