@@ -1,5 +1,12 @@
 .include "fixture.spice"
-.include "noise_source.spice"
+
+* the rig's tank seed is one differential kick just after the bias has settled, in place of the
+* 60 ns of noise, so that every code reaches its full swing within about 30 ns of en and is read
+* once no seed acts on the tank any more
+.subckt tank_noise p n
+ikick n p pwl(0 0 {t_kick} 0 {t_kick + 50p} 1m {t_kick + 250p} 1m {t_kick + 300p} 0)
+.ends tank_noise
+
 .include "rig.spice"
 .include "pins.spice"
 .include "lock_code.spice"
@@ -8,8 +15,8 @@
 * ends t_read after en, where the post script reads its last 5 ns. The free-running frequency
 * still rises by about 0.01 % between 60 and 90 ns after en as vg and the off tiles' nodes
 * settle, so codes read one after another in a single run would take that rise into each step.
-* By 75 ns the noise source has stopped and code 31 at fast has settled.
-.param fin=4.8g amplitude=0 inj_on=0 t_en=5.05n edge=100p t_read=75n
+* By 45 ns each step moves by less than 0.001 % over a doubling of the time after en.
+.param fin=4.8g amplitude=0 inj_on=0 t_en=1.05n edge=100p t_kick=7.05n t_read=45n
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 .csparam t_stop={t_en + t_read}
 

@@ -99,9 +99,9 @@ def record(samples, revision, day, command):
              "(ss, high resistance and capacitance, -40 C, 1.62 V) with injection off, once for each",
              f"of {len(samples)} mismatch samples with the seeds shown, on the extracted core, trim bank",
              "and injector.",
-             "Each code is held on its pins from the start in a run of its own and read 70 to 75 ns",
-             "after en, where it passes the trim bench's settling checks. The steps are given as a share",
-             f"of the lower code's frequency. The run was made by ``{command}`` on {day} at",
+             "Each code is held on its pins from the start in a run of its own, started by one kick across",
+             "the tank, and read 40 to 45 ns after en, where it passes the trim bench's settling checks.",
+             f"The steps are given as a share of the lower code's frequency. The run was made by ``{command}`` on {day} at",
              f"commit {revision}, and this file is written by it.", ""]
     rows = [[str(sample.number), str(sample.seed), *(f"{step:.4f}" for step in sample.steps)] for sample in samples]
     lines += list_table(["Sample", "Seed", "Step 0 to 1 (%)", "Step 1 to 2 (%)"], rows) + [""]
