@@ -159,18 +159,19 @@ compare the Adler model below with transistor runs of the same bench. The
 corners are tt (27 C, 1.8 V), slow (ss, high resistance and capacitance, -40 C,
 1.62 V) and fast (ff, low resistance and capacitance, 125 C, 1.98 V). At the
 slow corner the lock range is searched at -40 C and again at 125 C and 1.62 V,
-and the smaller is reported. The largest trim step is 0.669 % at tt, 0.6997 % at
-slow and 0.578 % at fast, each at the step from code 0 to code 1, and the range
-each way is 8.84, 9.17 and 8.06 %, so both trim rows hold at every corner.
+and the smaller is reported. The trim bench holds each code on its pins from
+the start in a run of its own and reads every code 40 to 45 ns after en. The
+largest trim step is 0.680 % at tt, 0.714 % at slow and 0.583 % at fast, each
+at the step from code 0 to code 1, and the range each way is 8.84, 9.16 and
+8.06 %. The step row is missed at slow, and the range row holds at every
+corner.
 
 The step row is judged at nominal, as the specification states it. Over 16
-mismatch samples at slow (``make trim-spread`` at commit 01443c5, extracted
+mismatch samples at slow (``make trim-spread`` at commit 65db732, extracted
 core, trim and injector, ``doc/trim_spread.rst``), the step from code 0 to
-code 1 has a mean of 0.6990 % and a sigma of 0.0012 %, from 0.6973 to
-0.7012 %, and the step from code 1 to code 2 a mean of 0.6993 % and a sigma of
-0.0013 %. Three of the 16 samples exceed 0.7 % at the first step and five at
-the second, so a few dies in ten at the slow corner step by more than 0.7 %
-somewhere near code 0.
+code 1 has a mean of 0.7136 % and a sigma of 0.0009 %, from 0.7116 to
+0.7155 %, and the step from code 1 to code 2 a mean of 0.7052 % and a sigma of
+0.0014 %. Every sample exceeds 0.7 % at both steps.
 
 .. include:: results.rst
    :start-line: 3
@@ -350,11 +351,17 @@ Layout
 Known limits
 ------------
 
-- The trim rows hold with little to spare: the largest step at slow is
-  0.6997 % against 0.7 % and the range at fast 8.06 % against 8 % (trim bench
-  of the run named in the results, extracted). The trim ratio spreads from
-  slow to fast by about as much as the two rows allow together.
-  ``doc/failures.rst`` records what sets the spread.
+- The trim step is missed at slow: 0.714 % from code 0 to code 1 against
+  0.7 %, while the range at fast is 8.06 % against 8 % (trim bench of the run
+  named in the results, extracted). The trim ratio spreads from slow to fast
+  by 1.173, more than the 1.160 that the two rows allow together. A lower
+  inductance with the tank scaled meets both rows but stops the free-running
+  start-up at ff, 125 C and 1.62 V, and ``doc/failures.rst`` records the
+  attempts and what sets the spread.
+- The trim's figures depend on when they are read after en. An off tile's
+  nodes keep charging in subthreshold, so at slow the step from code 0 to
+  code 1 rises from 0.714 % 45 ns after en to 0.715 % 99 ns after en, and it
+  goes on rising slowly after that.
 - The design aims at 0.8 % of window margin at every corner and crossing in
   the model. It reads 0.62 % at tt and 0.59 % at ff, both at 125 C and
   1.62 V, where the high edge is the nearer (``make model-sweeps`` at commit

@@ -499,3 +499,22 @@ figures and the kit's model files, and the plan was changed.
      - As for W3, the row is judged at nominal and the spread is measured
        outside CI.
      - ``make trim-spread`` (``doc/trim_spread.rst``)
+
+Found in the runs of the fourth revision
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The trim bench read the codes in turn while the tank still drifted,
+       so each step read 0.015 % small.
+     - high
+     - Each code runs alone, read at one time after en.
+     - ``trim_step`` at every corner

@@ -231,7 +231,7 @@ trim``) with the extracted core and bank, and from the bank bench
 r0 at slow over the mean ratio at fast, where r0 = (f(0)/f(1))² − 1 and the
 mean ratio is ((f(0)/f(31))² − 1)/31. With binary carries the largest step is
 the one at code 0, so both rows can hold together only while S is at most
-1.163.
+1.160.
 
 .. list-table::
    :header-rows: 1
@@ -557,7 +557,7 @@ with S at 1.134, it would hold the step at slow near 0.684 % and the range at
 fast at 8 %. That means
 redrawing the bank's unit and the core's fixed capacitor, and it has not been
 done. The wider PMOS pair is fastest at its own code (code 25 in place of 28
-at ff), but its capacitance on tp and tn raises S over the 1.163 at which the
+at ff), but its capacitance on tp and tn raises S over the 1.160 at which the
 two trim rows can hold together.
 
 The inductance (5 nH) was not run. At 6 nH with Q 10 every tank capacitor
@@ -817,3 +817,129 @@ it within the procedure, but one tile on (12.5 fF in the bank bench at tt)
 adds about 1.5 % to the capacitance that the trim is measured with, against the
 1.2 % that S leaves between the step and range rows, so it would need the fixed
 capacitor retuned below one unit. The window row itself holds at all twelve points on the transistors.
+
+Trim step read small by the schedule
+------------------------------------
+
+The trim bench held code 0 until 65 ns and then stepped one code every 30 ns in
+one transient, reading each code over the last 5 ns of its slot. The
+free-running frequency still rises after en, by about 150 ppm between 60 and
+90 ns at slow, because vg settles with a time constant of about 20 ns once the
+oscillation has built up and the off tiles' nodes keep charging in
+subthreshold (0.91 V at 30 ns, 1.04 V at 200 ns on bit 0 at slow). Code 1 was
+read 30 ns after code 0, so every step came out about 0.015 % small: the
+sign-off run of 1cd0af4 gave 0.6997 % at slow, where codes 0 and 1 held on
+their own and read over the same window give 0.7143 %. The slot's settling
+check (0.02 % between the halves of its last 5 ns) cannot see a rise of about
+16 ppm in 5 ns.
+
+Each code now runs on its own from the start, held on its pins, and the post
+script fails unless every code is read at the same time after en. With the
+rig's 60 ns of noise as the seed, code 31 at fast needed about 75 ns to settle
+and the noise jittered the steps by ±0.002 % until it stopped, so 32 runs of
+80 ns a corner took 2.9 times the old bench's CPU time. One differential kick
+of 0.25 pC across the tank 6 ns after en settles every code within 35 ns, and
+the figures read 40 to 45 ns after en lie within 0.0007 % of those read 75 to
+80 ns after a noise start (0.7140 against 0.7147 % at slow, range at fast
+8.0605 against 8.0623 %). KLU factors the netlist about a fifth faster than
+the default solver, and the bench now takes 182 CPU-seconds a corner. The step
+keeps rising slowly after that, to 0.7150 % 99 ns after en at slow, as the
+off tiles' nodes charge further.
+
+Trim ratio spread, read at one time
+-----------------------------------
+
+Read at one time after en, the largest step at slow is 0.714 % and the range
+at fast 8.06 %, so S is 1.173 against the 1.160 at which both rows can hold.
+The attempts below were run in scratch copies with the changed devices scaled
+in the extracted netlists and their schematics alike (the wiring of a larger
+device is not included), on a bench that holds codes 0, 1, 14 to 17 and 31
+from the start with the rig's noise as the seed and reads them 70 to 75 ns
+after en. Each candidate that met the trim rows was then run for the
+free-running start-up at its own code at ff, 125 C, 1.62 V (``trimmed_startup``
+of the crossings) and for the model's window margin there (``margin``), the two
+listed misses that a change may not worsen by more than a tenth (69.1 ns and
+0.59 %). The unchanged copy gave 0.7147 %, 8.062 %, S 1.174, 69.09 ns at code
+28 and 0.591 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Step at slow, range at fast, S
+     - Start-up at ff, 125 C, 1.62 V; margin there
+   * - 1a
+     - Inductance 4.4 nH (Q 10 kept) with every tank MIM scaled: C1 18 and
+       C2 27 units, fixed capacitor 2 × 11 units, bank unit 3.27 µm
+     - 0.6847 %, 8.138 %, 1.112 (both rows met)
+     - code 29 does not start: 1.1 mV after 200 ns; 0.594 %
+   * - 1b
+     - 4.5 nH, switches twice as wide, unit 3.38 µm, fixed 2 × 10
+     - 0.6865 %, 8.078 %, 1.125 (both rows met)
+     - 120.2 ns at code 28
+   * - 1c
+     - 4.9 nH with a Colpitts pair of 120 µm, unit 3.16 µm
+     - 0.7176 %, 8.124 %, 1.168
+     - 77.1 ns; 0.455 %
+   * - 2a
+     - The bias's iref and PMOS mirrors at L = 1 µm, for a tail current
+       flatter over supply (the tails rose 9.9 % from 1.62 to 1.98 V at tt)
+     - 0.7144 %, 8.109 %, 1.166
+     - 79.6 ns (the larger mirror gates slow vbn at en)
+   * - 2b
+     - vg fed by a mirrored current in place of its resistor from vdd, and
+       the iref mirror at L = 1 µm
+     - 0.7146 %, 8.092 %, 1.169
+     - not run (row missed)
+   * - 2c
+     - 18.8 kΩ across the tank, alone and with 2b
+     - 0.7133 %, 8.141 %, 1.158; 0.7135 %, 8.181 %, 1.152
+     - 90.5 ns; 89.2 ns
+   * - 3a
+     - Trim switches twice as wide, unit and fixed capacitor unchanged
+     - 0.6297 %, 7.252 %, 1.169
+     - not run (range missed)
+   * - 3b
+     - Switches 2.5 and 3 times as wide with units of 3.4 and 3.5 µm, fixed
+       2 × 8
+     - 0.7541 %, 8.459 %, 1.171; 0.7596 %, 8.569 %, 1.162
+     - not run (ratio not centred)
+
+Two probes that are not circuits show where S comes from. The core's tails
+8 % narrower at the fast corner alone gave a range of 8.206 % there (S about
+1.150), and the reference current 8 % lower at fast alone gave 8.196 %: the
+PMOS pair runs into triode at the peaks of code 0's 1.5 Vpp at ff, 125 C,
+1.98 V, and its capacitance grows with the swing, so the fast corner's mean
+ratio lies 10 % below tt's and the slow corner's only 4.5 % above it. Every
+change that lowers S lowers the swing at fast or raises the MIM share of the
+tank, and each of them also lowers the loop gain at ff, 125 C, 1.62 V, where
+the free-running start-up at code 28 is already the slowest point of the
+design. Attempts 1a and 1b meet both trim rows and are left out for the
+start-up. No attempt meets the step row without worsening a listed miss by more
+than a tenth, so the design is unchanged and the row stays in
+``signoff/pending`` with its figure.
+
+The variables that set S, and what moved each:
+
+- inductance: 1a to 1c (4.4 to 4.9 nH), the strongest lever, about 0.1 of S
+  per nH with the tank scaled;
+- fixed capacitor and Colpitts capacitors C1 and C2: scaled with the
+  inductance in 1a to 1c, which holds 2.40 GHz near code 15 at tt;
+- bank unit cell and its tiling: 1a, 1b, 3b (3.16 to 3.5 µm, still 2^k tiles
+  of one unit); the unit sets r but hardly S;
+- trim switch width: 1b, 3a, 3b (0.4 % of S for each doubling);
+- tail current and its supply dependence: 2a, 2b, and the probes above;
+- tank loss: 2c;
+- Colpitts pair width: 1c (120 µm, margin 0.455 %);
+- PMOS pair width: 160 µm raised S to 1.19 to 1.22 with 4.4 and 4.6 nH,
+  and 100 µm cost the window margin (attempt 3 of the window margin);
+- Colpitts gate bias vg: its replica current 32 % higher and 27 % lower
+  moved S by 0.2 % at most and the start-up to 67.6 and 72.0 ns;
+- the off tiles' node voltage: not run; the holders already put it at
+  vdd − Vt, lower at slow than at fast, the direction that lowers S, and a
+  change of a few femtofarads on a tile's nodes moves S as little as the
+  switch width;
+- the buffer's input load (about 31 fF a side, a tenth MIM): estimated at
+  0.3 % of the tank, not run;
+- the inductor's Q: set by the specification.
