@@ -4,10 +4,9 @@ import klayout.db as db
 
 from kit import COVER_INSET, CUTS, Canvas, mim_unit, mos, spread
 
-# tiles of each bit, placed from the left; a tile is one unit a side, its switch, its pass pair
-# and its two resistors
+# tiles of each bit, placed from the left; a tile is one unit a side, its switch and its pass pair
 TILES = {4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
-UNIT = 3.09
+UNIT = 3.12
 # switch finger width and fingers, and pass width
 SWITCH = (1.61, 3)
 PASS = 0.42
@@ -46,18 +45,6 @@ UNIT_SPACE = 1.4
 END = 1.4
 INVERTER_GAP = 1.5
 
-# res_xhigh_po width and body length, and its heads
-RESISTOR = (0.35, 8.2)
-HEAD = 2.16
-# resistor column right of each body: space to the tap, between the resistors and to the next
-# body's gate pad. The first column holds one resistor, whose URPM Magic widens to 1.27 um and
-# keeps 0.2 um from other poly, so the gate pad is kept 0.675 um away in every column.
-RESISTOR_SPACE = (0.45, 0.21, 0.675)
-# plate bridges past the heads, wires off the resistor centre and link vias past a wire
-BRIDGE_GAP = 0.5
-WIRE_OFFSET = 0.355
-LAND = 0.41
-
 
 def area(x1, y1, x2, y2):
     return db.Region(db.Box(*(round(value * 1000) for value in (x1, y1, x2, y2))))
@@ -81,16 +68,7 @@ ISLAND_TOP = BAR_Y + ISLAND / 2
 PLATE_BOTTOM = ISLAND_TOP + PLATE_GAP
 CAPM_Y = ISLAND_TOP + BOTTOM_PLATE_SPACE
 HALF = CAPM_Y + UNIT - COVER_INSET + FENCE_GAP + FENCE
-BODY = max(BAND_WIDTH, UNIT + UNIT_SPACE)
-PERIOD = BODY + sum(RESISTOR_SPACE) + 2 * RESISTOR[0]
-COLUMN = PERIOD - BODY
-# resistor centres from the body's left edge: x in the column to the right, y in the one to the left
-X_RESISTOR = BODY + RESISTOR_SPACE[0] + RESISTOR[0] / 2
-Y_RESISTOR = -RESISTOR_SPACE[2] - RESISTOR[0] / 2
-# their wires run on the body's side, away from the other resistor of the column
-X_WIRE = X_RESISTOR - WIRE_OFFSET
-Y_WIRE = Y_RESISTOR + WIRE_OFFSET
-BRIDGE = RESISTOR[1] / 2 + HEAD + BRIDGE_GAP
+PERIOD = max(BAND_WIDTH, UNIT + UNIT_SPACE)
 
 
 def via_on_line(canvas, x, line):
@@ -108,89 +86,38 @@ def riser(canvas, x, low, high, line):
 
 # one tile
 
-def half(canvas, reach):
-    """The tp half of a body above the band: node bar, stack, unit, plate and fence.
+def half(canvas, link_left, link_right):
+    """The tp half of a tile above the band: node bar, stack, unit, plate and fence."""
+    middle = PERIOD / 2
 
-    The bar runs on thin from reach[0] to reach[1], out to its resistor on one side.
-    """
-    middle = BODY / 2
-
-    # node bar, thin beyond its core so that the wiring to the resistor and the next tile stays small
+    # node bar, thin towards the tile's edges so that a link to the next tile of the bit stays small
     low, high = BAR_Y - BAR[0] / 2, BAR_Y + BAR[0] / 2
-    canvas.rect("met1", 0.3, low, BODY - 0.3, high)
-    canvas.rect("met1", reach[0], BAR_Y - BAR[1] / 2, reach[1], BAR_Y + BAR[1] / 2)
+    canvas.rect("met1", 0.3, low, PERIOD - 0.3, high)
+    for x1, x2, drawn in ((0.07, 0.3, True), (PERIOD - 0.3, PERIOD - 0.07, True),
+                          (-0.07, 0.07, link_left), (PERIOD - 0.07, PERIOD + 0.07, link_right)):
+        if drawn:
+            canvas.rect("met1", x1, BAR_Y - BAR[1] / 2, x2, BAR_Y + BAR[1] / 2)
     stack(canvas, middle, BAR_Y, "met1", "met4")
 
     # unit and its neck down to the stack
-    left = (BODY - UNIT) / 2
+    left = (PERIOD - UNIT) / 2
     mim_unit(canvas, left, CAPM_Y, UNIT)
     neck = (middle - ISLAND / 2, BAR_Y - ISLAND / 2, middle + ISLAND / 2, CAPM_Y + 0.2)
     canvas.rect("met4", *neck)
 
     # tp plate under the unit and the neck, and a met4 fence around both
-    canvas.rect("met3", 0, PLATE_BOTTOM, BODY, HALF)
-    fence = area(0, PLATE_BOTTOM, BODY, HALF)
+    canvas.rect("met3", 0, PLATE_BOTTOM, PERIOD, HALF)
+    fence = area(0, PLATE_BOTTOM, PERIOD, HALF)
     fence -= area(left + COVER_INSET - FENCE_GAP, CAPM_Y + COVER_INSET - FENCE_GAP,
                   left + UNIT - COVER_INSET + FENCE_GAP, CAPM_Y + UNIT - COVER_INSET + FENCE_GAP)
     fence -= area(neck[0] - FENCE_GAP, neck[1] - FENCE_GAP, neck[2] + FENCE_GAP, neck[3])
     canvas.region("met4", fence)
-    side = (left + COVER_INSET - FENCE_GAP) / 2
-    for x in (side, BODY - side):
-        for y in spread(CAPM_Y, CAPM_Y + UNIT, 0.2, 0.8):
-            canvas.square("via3", x, y, 0.2)
+    fence_vias(canvas, 0)
 
 
-def resistor(canvas, x):
-    """A res_xhigh_po along y at x, its body centred on the axis. URPM and NPC are the column's."""
-    width, length = RESISTOR
-    side, end = width / 2, length / 2
-    canvas.rect("polyres", x - side, -end, x + side, end)
-    canvas.rect("poly", x - side, -end - HEAD, x + side, end + HEAD)
-
-    # 0.19 by 2.0 contact along each head
-    for low, high in ((end, end + HEAD), (-end - HEAD, -end)):
-        canvas.rect("licon", x - 0.095, low + 0.08, x + 0.095, high - 0.08)
-        canvas.rect("li", x - side, low, x + side, high)
-        canvas.cuts("mcon", x - 0.145, low + 0.03, x + 0.145, high - 0.03)
-        canvas.rect("met1", x - 0.145, low + 0.03, x + 0.145, high - 0.03)
-
-
-def resistors(canvas, bit):
-    """The tile's resistors, each with its node head wired to the bar and its far head to d_kb."""
-    line = f"d{bit}b"
-    inner = RESISTOR[1] / 2 + 0.03
-    for x, wire, node in ((X_RESISTOR, X_WIRE, 1), (Y_RESISTOR, Y_WIRE, -1)):
-        resistor(canvas, x)
-        for side, target in ((node, node * (BAR_Y - BAR[1] / 2)), (-node, line_y(line))):
-            near, far = side * inner, side * (inner + BAR[1])
-            canvas.rect("met1", wire, near, x, far)
-            canvas.rect("met1", wire - BAR[1] / 2, far, wire + BAR[1] / 2, target)
-        via_on_line(canvas, wire, line)
-
-
-def column(canvas):
-    """URPM and NPC over the resistor pair right of a body, and the plates and fences bridged above it."""
-    left = X_RESISTOR - RESISTOR[0] / 2
-    right = PERIOD + Y_RESISTOR + RESISTOR[0] / 2
-    top = RESISTOR[1] / 2 + HEAD
-    canvas.rect("urpm", left - 0.2, -top - 0.2, right + 0.2, top + 0.2)
-    canvas.rect("npc", left - 0.095, -top - 0.095, right + 0.095, top + 0.095)
-    for sign in (1, -1):
-        low, high = sorted((sign * BRIDGE, sign * HALF))
-        for layer in ("met3", "met4"):
-            canvas.rect(layer, BODY, low, PERIOD, high)
-
-
-def links(canvas):
-    """x and y joined to the next tile of the bit, each in met2 over a d_kb riser."""
-    for start, land, bar, mirrored in ((X_WIRE, PERIOD + Y_WIRE + LAND, PERIOD + 0.3, False),
-                                       (PERIOD + Y_WIRE, X_WIRE - LAND, BODY - 0.3, True)):
-        canvas.push(db.DCplxTrans(1, 0, mirrored, db.DVector(0, 0)))
-        for x in (start, land):
-            stack(canvas, x, BAR_Y, "met1", "met2")
-        canvas.rect("met2", start, BAR_Y - BAR[1] / 2, land, BAR_Y + BAR[1] / 2)
-        canvas.rect("met1", land, BAR_Y - BAR[1] / 2, bar, BAR_Y + BAR[1] / 2)
-        canvas.pop()
+def fence_vias(canvas, x):
+    for y in spread(CAPM_Y, CAPM_Y + UNIT, 0.2, 0.8):
+        canvas.square("via3", x, y, 0.2)
 
 
 def band(canvas, bit):
@@ -250,16 +177,12 @@ def band(canvas, bit):
     canvas.rect("li", centre - 0.085, licons[0] - 0.165, centre + 0.085, licons[-1] + 0.165)
 
 
-def tile(canvas, bit, link):
+def tile(canvas, bit, link_left, link_right):
     band(canvas, bit)
-    half(canvas, (0.07, X_WIRE + BAR[1] / 2))
+    half(canvas, link_left, link_right)
     canvas.push(db.DCplxTrans(1, 0, True, db.DVector(0, 0)))
-    half(canvas, (Y_WIRE - BAR[1] / 2, BODY - 0.07))
+    half(canvas, link_left, link_right)
     canvas.pop()
-    resistors(canvas, bit)
-    column(canvas)
-    if link:
-        links(canvas)
 
 
 # inverters at the left end
@@ -327,31 +250,30 @@ def build(path):
 
     bits = [bit for bit in sorted(TILES, reverse=True) for _ in range(TILES[bit])]
     for index, bit in enumerate(bits):
-        canvas.push(db.DCplxTrans(1, 0, False, db.DVector(COLUMN + index * PERIOD, 0)))
-        tile(canvas, bit, index + 1 < len(bits) and bits[index + 1] == bit)
+        canvas.push(db.DCplxTrans(1, 0, False, db.DVector(index * PERIOD, 0)))
+        left = index > 0 and bits[index - 1] == bit
+        right = index + 1 < len(bits) and bits[index + 1] == bit
+        tile(canvas, bit, left, right)
         canvas.pop()
+    end = len(bits) * PERIOD
 
-    # the first tile's y resistor stands in a column of its own
-    canvas.push(db.DCplxTrans(1, 0, False, db.DVector(COLUMN - PERIOD, 0)))
-    column(canvas)
-    canvas.pop()
-    end = COLUMN + len(bits) * PERIOD
-
-    # plates and fences run on past both end columns, so that the end tiles see the same surroundings
+    # plates and fences run on past both end tiles, so that those see the same surroundings
     for sign in (1, -1):
         for x1, x2 in ((-END, 0), (end, end + END)):
             for layer in ("met3", "met4"):
                 low, high = sorted((sign * PLATE_BOTTOM, sign * HALF))
                 canvas.rect(layer, x1, low, x2, high)
+        canvas.push(db.DCplxTrans(1, 0, sign < 0, db.DVector(0, 0)))
+        fence_vias(canvas, end)
+        canvas.pop()
 
     start = inverters(canvas)
     for name in LINES:
         y = line_y(name)
         canvas.rect("met2", start, y - LINE_WIDTH / 2, end + END, y + LINE_WIDTH / 2)
         canvas.label("met2", name, start + 0.2, y)
-    middle = COLUMN + len(bits) // 2 * PERIOD + BODY / 2
-    canvas.label("met3", "tp", middle, (PLATE_BOTTOM + HALF) / 2)
-    canvas.label("met3", "tn", middle, -(PLATE_BOTTOM + HALF) / 2)
+    canvas.label("met3", "tp", end / 2, (PLATE_BOTTOM + HALF) / 2)
+    canvas.label("met3", "tn", end / 2, -(PLATE_BOTTOM + HALF) / 2)
 
     canvas.write(path)
 
