@@ -356,8 +356,10 @@ Known limits
   named in the results, extracted). The trim ratio spreads from slow to fast
   by 1.173, more than the 1.160 that the two rows allow together. A lower
   inductance with the tank scaled meets both rows but stops the free-running
-  start-up at ff, 125 C and 1.62 V, and ``doc/failures.rst`` records the
-  attempts and what sets the spread.
+  start-up at ff, 125 C and 1.62 V. A 60 kΩ resistor from each tile node to
+  its inverted bit meets both rows with the start-up held, but the drawn
+  resistors add 1.3 fF to every node and take the gain back.
+  ``doc/failures.rst`` records the attempts and what sets the spread.
 - The trim's figures depend on when they are read after en. An off tile's
   nodes keep charging in subthreshold, so at slow the step from code 0 to
   code 1 rises from 0.714 % 45 ns after en to 0.715 % 99 ns after en, and it

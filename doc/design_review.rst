@@ -52,8 +52,9 @@ First review
      - high
      - Every bench that runs the core adds the same seeded differential noise
        current (trrandom) across the tank, sized by the ``tank_noise`` bench.
+       The trim bench instead starts each code with one differential kick.
        Every lock and procedure window is rejected below 90 % of the final
-       amplitude, and the trim sweep holds code 0 for 60 ns after en.
+       amplitude.
      - every bench of the core
    * - R5
      - The MIM edge term moves a small unit cell more than a large plate, so

@@ -905,6 +905,18 @@ listed misses that a change may not worsen by more than a tenth (69.1 ns and
        2 × 8
      - 0.7541 %, 8.459 %, 1.171; 0.7596 %, 8.569 %, 1.162
      - not run (ratio not centred)
+   * - 4a
+     - A 60 kΩ res_xhigh_po (W 0.35, L 8.2 µm) from each tile's x and y to
+       d_kb, beside the pass devices, bank unit 3.09 µm, 5.02 nH for the
+       landing at ff; resistors as kit devices outside the drawn bank
+     - 0.6962 %, 8.079 %, 1.141 (both rows met)
+     - 69.9 ns; 0.71 %
+   * - 4b
+     - 4a drawn: a resistor column between tile bodies, the plates bridged
+       over it (bank 3501 µm²), extracted, at 5 nH
+     - 0.6602 %, 7.575 %, 1.165; unit 3.2 µm: 0.7067 %, 8.079 %, 1.158;
+       44 kΩ: 0.7055 %, 8.099 %, 1.153
+     - not run (rows missed)
 
 Two probes that are not circuits show where S comes from. The core's tails
 8 % narrower at the fast corner alone gave a range of 8.206 % there (S about
@@ -916,9 +928,22 @@ change that lowers S lowers the swing at fast or raises the MIM share of the
 tank, and each of them also lowers the loop gain at ff, 125 C, 1.62 V, where
 the free-running start-up at code 28 is already the slowest point of the
 design. Attempts 1a and 1b meet both trim rows and are left out for the
-start-up. No attempt meets the step row without worsening a listed miss by more
-than a tenth, so the design is unchanged and the row stays in
-``signoff/pending`` with its figure.
+start-up.
+
+Attempt 4 lowers S without that cost. The resistors damp the codes with many
+off tiles, so code 0 swings less at fast while code 28 at ff, 125 C, 1.62 V
+keeps its loop gain, and they hold an off tile's nodes at vdd, so the step no
+longer moves after en (0.6961 % at slow from 34 to 99 ns after en, against
+0.7131 to 0.7150 % with the pass devices alone). Ideal resistors from each
+node to d_kb of 100 kΩ and 50 kΩ a tile gave S 1.154 and 1.135, with the
+start-up at 71.4 and 74.3 ns. Drawn, each tile's nodes gained 1.3 fF and tp and tn
+21 fF. A femtofarad to ground on every tile node alone raised S by about 1.1 %
+on the screen, while the 21 fF on the tank moved it by 0.1 %, so the drawn
+resistors' heads, bodies and wiring take back the gain. No drawn attempt meets
+the step row without worsening a listed miss by more than a tenth, so the
+design is unchanged and the row stays in ``signoff/pending`` with its figure.
+The lever left is a tile whose resistors add well under a femtofarad to its
+nodes.
 
 The variables that set S, and what moved each:
 
@@ -929,6 +954,9 @@ The variables that set S, and what moved each:
 - bank unit cell and its tiling: 1a, 1b, 3b (3.16 to 3.5 µm, still 2^k tiles
   of one unit); the unit sets r but hardly S;
 - trim switch width: 1b, 3a, 3b (0.4 % of S for each doubling);
+- the off tiles' holding and loss: 4a, 4b, and the 100 and 50 kΩ screens;
+- capacitance to ground on the tile nodes: 4b, and the screen of 1.3 fF a
+  node (S 1.156 from 1.141);
 - tail current and its supply dependence: 2a, 2b, and the probes above;
 - tank loss: 2c;
 - Colpitts pair width: 1c (120 µm, margin 0.455 %);
@@ -936,10 +964,6 @@ The variables that set S, and what moved each:
   and 100 µm cost the window margin (attempt 3 of the window margin);
 - Colpitts gate bias vg: its replica current 32 % higher and 27 % lower
   moved S by 0.2 % at most and the start-up to 67.6 and 72.0 ns;
-- the off tiles' node voltage: not run; the holders already put it at
-  vdd − Vt, lower at slow than at fast, the direction that lowers S, and a
-  change of a few femtofarads on a tile's nodes moves S as little as the
-  switch width;
 - the buffer's input load (about 31 fF a side, a tenth MIM): estimated at
   0.3 % of the tank, not run;
 - the inductor's Q: set by the specification.
