@@ -915,8 +915,9 @@ listed misses that a change may not worsen by more than a tenth (69.1 ns and
      - 4a drawn: a resistor column between tile bodies, the plates bridged
        over it (bank 3501 µm²), extracted, at 5 nH
      - 0.6602 %, 7.575 %, 1.165; unit 3.2 µm: 0.7067 %, 8.079 %, 1.158;
-       44 kΩ: 0.7055 %, 8.099 %, 1.153
-     - not run (rows missed)
+       with it 44, 40 and 30 kΩ: S 1.153, 1.152 and 1.151
+     - 87.6 ns at code 25 with 40 kΩ (2.40 GHz landing 3 codes low);
+       the others not run (rows missed)
 
 Two probes that are not circuits show where S comes from. The core's tails
 8 % narrower at the fast corner alone gave a range of 8.206 % there (S about
