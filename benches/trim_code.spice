@@ -13,7 +13,7 @@ ikick n p pwl(0 0 {t_kick} 0 {t_kick + 50p} 1m {t_kick + 250p} 1m {t_kick + 300p
 
 * Every code is held on its pins from the start and runs on its own from en, and each record
 * ends t_read after en, where the post script reads its last 5 ns. The free-running frequency
-* still rises by about 0.01 % between 60 and 90 ns after en as vg and the off tiles' nodes
+* still rises by about 0.015 % between 60 and 90 ns after en as vg and the off tiles' nodes
 * settle, so codes read one after another in a single run would take that rise into each step.
 * By 45 ns each step moves by less than 0.001 % over a doubling of the time after en.
 .param fin=4.8g amplitude=0 inj_on=0 t_en=1.05n edge=100p t_kick=7.05n t_read=45n

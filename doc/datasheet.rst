@@ -362,8 +362,9 @@ Known limits
   ``doc/failures.rst`` records the attempts and what sets the spread.
 - The trim's figures depend on when they are read after en. An off tile's
   nodes keep charging in subthreshold, so at slow the step from code 0 to
-  code 1 rises from 0.714 % 45 ns after en to 0.715 % 99 ns after en, and it
-  goes on rising slowly after that.
+  code 1 rises from 0.714 % 45 ns after en to 0.715 % 99 ns after en (codes 0
+  and 1 run to 100 ns on the extracted core, trim and injector, outside CI),
+  and it goes on rising slowly after that.
 - The design aims at 0.8 % of window margin at every corner and crossing in
   the model. It reads 0.62 % at tt and 0.59 % at ff, both at 125 C and
   1.62 V, where the high edge is the nearer (``make model-sweeps`` at commit
